@@ -9,6 +9,9 @@ Vsrc srcp srcn SIN(0 0.1 50e6 0 0 0)
 
 .save v(outip) v(outin) v(outqp) v(outqn)
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 

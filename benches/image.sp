@@ -8,6 +8,9 @@ Vsrc srcp srcn SIN(0 0.1 50.78125e6 0 0 30)
 
 .save v(outip) v(outin) v(outqp) v(outqn)
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 tran 1n 1525n

@@ -35,6 +35,9 @@ Rtap0 low_src tap0 50
 
 .save v(outp) v(outn) v(vdd)
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 tran 0.2n 3u

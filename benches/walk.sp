@@ -8,6 +8,9 @@ Vsrc srcp srcn DC 30m
 
 .save v(outip) v(outin) v(outqp) v(outqn)
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 
