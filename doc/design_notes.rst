@@ -41,8 +41,9 @@ Regulator load current drifting over corners
 Compensation capacitor not critical
    The units' own gate capacitance (about 0.42 pF a side) is the dominant
    pole of the regulated loop. The MIM capacitor from the common gate to Vs
-   adds about 9 degrees and keeps 60 degrees at the signal peak at ff_cold,
-   but without it the margin is still 64 degrees at the quiescent point.
+   adds about 9 degrees at the quiescent point (72 against 64 at ff_cold),
+   so without it the margin still clears 45 degrees. No run has measured the
+   margin at the signal peak.
    The planted fault that removes it is therefore not caught by the 45
    degree row, which is recorded as an open item.
 

@@ -19,6 +19,7 @@ def table(spec_folder):
     if not os.path.isdir(spec_folder):
         raise FileNotFoundError(f"no run folder at {spec_folder}")
     lines = ["| Bench | Runs | Minutes, all runs | Minutes, longest run |", "| --- | --- | --- | --- |"]
+    every = []
     for bench in sorted(os.listdir(spec_folder)):
         path = os.path.join(spec_folder, bench)
         if not os.path.isdir(path):
@@ -27,6 +28,10 @@ def table(spec_folder):
         times = [time for time in times if time is not None]
         if times:
             lines.append(f"| {bench} | {len(times)} | {sum(times) / 60:.1f} | {max(times) / 60:.1f} |")
+            every += times
+    if not every:
+        raise FileNotFoundError(f"no finished run under {spec_folder}")
+    lines.append(f"| all benches | {len(every)} | {sum(every) / 60:.1f} | {max(every) / 60:.1f} |")
     return "\n".join(lines) + "\n"
 
 

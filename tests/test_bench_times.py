@@ -25,6 +25,13 @@ def test_sums_and_longest_run(tmp_path):
     assert result.returncode == 0
     assert "| tone | 2 | 6.0 | 4.0 |" in result.stdout
     assert "| image | 1 | 1.5 | 1.5 |" in result.stdout
+    assert "| all benches | 3 | 7.5 | 4.0 |" in result.stdout
+
+
+def test_folder_without_runs_fails(tmp_path):
+    os.makedirs(tmp_path / "tone" / "tt")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
 
 
 def test_missing_folder_fails(tmp_path):
