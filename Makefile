@@ -3,8 +3,15 @@ CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 BENCHES := tone image alias walk settle noise loops startup
+RECORDED := recorded/cases.toml
+CROSSED := recorded/crossed.toml
+CROSSED_BENCHES ?= tone settle loops startup
+CROSSINGS ?= ss_cold_rclow ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow sf_cold sf_hot fs_cold fs_hot ss_cold_highvdd
+RECORDED_OUT ?= build/recorded
+CROSSED_OUT ?= build/crossed
 
-.PHONY: all check test signoff pending stimulus cases table clean $(BENCHES)
+.PHONY: all check test signoff pending stimulus cases table clean crossed \
+	tone-powerup tone-cm image-duty49 $(BENCHES)
 
 all: tone
 
@@ -12,6 +19,28 @@ all: tone
 # The tone bench at one corner prints the I/Q pair, the gain and the power.
 tone image alias walk settle noise loops startup:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
+
+# RECORDED CASES
+# Run once and recorded, outside CI.
+tone-powerup:
+	signoff sim $(RECORDED) tone_powerup --corner $(CORNER) --out $(RECORDED_OUT)/tone_powerup
+
+tone-cm:
+	signoff sim $(RECORDED) tone_cm --corner $(CORNER) --out $(RECORDED_OUT)/tone_cm
+
+image-duty49:
+	signoff sim $(RECORDED) image_duty49 --corner tt --samples 1 --out $(RECORDED_OUT)/image_duty49
+
+# CROSSED CORNERS
+# A failed run leaves its figures missing, which the table reports as missed.
+crossed:
+	rm -rf $(CROSSED_OUT)
+	mkdir -p $(CROSSED_OUT)
+	for bench in $(CROSSED_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CROSSED) $$0 --corner $$1 --out build/crossed/$$0_$$1 \
+		> build/crossed/$$0_$$1.log 2>&1 || echo "$$0 at $$1: signoff sim exited with an error"'
+	$(PYTHON) scripts/crossed_table.py --config $(CROSSED) --runs $(CROSSED_OUT) \
+		--benches "$(CROSSED_BENCHES)" --crossings "$(CROSSINGS)" --out doc/crossed_corners.rst
 
 # TESTS
 check: test pending signoff
@@ -32,6 +61,9 @@ stimulus:
 	$(PYTHON) scripts/stimulus.py --mode walk --windows 9 --out benches/stimulus/walk.inc
 	$(PYTHON) scripts/stimulus.py --mode settle --windows 4 --out benches/stimulus/settle.inc
 	$(PYTHON) scripts/stimulus.py --mode plus --windows 4 --out benches/stimulus/plus.inc
+	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --out benches/stimulus/normal_duty49.inc
+	$(PYTHON) scripts/stimulus.py --mode normal --windows 5 --power-up-windows 10 --ramp-ps 1000000 \
+		--out benches/stimulus/normal_powerup.inc
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

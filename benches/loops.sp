@@ -114,8 +114,8 @@ set num_threads=1
 op
 let vs = v(vdd)
 set vsup = "$&vs"
-set ota_worst = 180
-set cmfb_worst = 180
+set ota_worst = 1000
+set cmfb_worst = 1000
 
 foreach state 1 2 3
   alter vrst dc = 0
@@ -167,22 +167,19 @@ foreach state 1 2 3
     * Tv is the voltage and Ti the current injection ratio.
     let tv = {$vplot}.tv
     let loop = (tv*ti - 1)/(tv + ti + 2)
-    let loopmag = mag(loop)
-    let loopph = 180/pi*cph(loop)
-    meas ac fcross when loopmag=1 fall=1
-    meas ac phcross find loopph at=fcross
-    let pm = 180 + phcross
-    let fmhz = fcross/1e6
+.include loop_margin.inc
+    let pm = margin
+    let fmhz = crossing/1e6
     if $mode eq 180
       echo "ota_pm_{$name}_deg = $&pm"
       echo "ota_ugf_{$name}_mhz = $&fmhz"
-      if pm < $ota_worst
+      if pm lt $ota_worst
         set ota_worst = "$&pm"
       end
     else
       echo "cmfb_pm_{$name}_deg = $&pm"
       echo "cmfb_ugf_{$name}_mhz = $&fmhz"
-      if pm < $cmfb_worst
+      if pm lt $cmfb_worst
         set cmfb_worst = "$&pm"
       end
     end
@@ -191,8 +188,7 @@ end
 
 * REGULATED LOOPS
 * Middlebrook's general feedback theorem: tv from the voltage injection and ti
-* from the current injection give the loop gain t, positive at DC. A measure
-* that fails leaves pm at -1000, so the side fails.
+* from the current injection give the loop gain t, positive at DC.
 set pm_worst = 1000
 set gain_worst = 1000
 foreach side ip in qp qn
@@ -209,20 +205,18 @@ foreach side ip in qp qn
   let tvi = {$voltage_plot}.tv
   let t = (tvi*ti - 1)/(tvi + ti + 2)
 
+  let loop = t
+.include loop_margin.inc
+  let pm = margin
   let tmag = mag(t)
-  let tphase = 180/pi*cph(t)
-  let pm = -1000
   let gain_50m = 0
-  meas ac fcross when tmag=1 fall=1
-  meas ac phase_cross find tphase at=fcross
   meas ac gain_50m find tmag at=50e6
-  let pm = 180 + phase_cross
   echo "gm_pm_{$side}_deg = $&pm"
   echo "gm_loop_gain_{$side}_50m = $&gain_50m"
-  if pm < $pm_worst
+  if pm lt $pm_worst
     set pm_worst = "$&pm"
   end
-  if gain_50m < $gain_worst
+  if gain_50m lt $gain_worst
     set gain_worst = "$&gain_50m"
   end
 end

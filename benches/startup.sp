@@ -1,4 +1,4 @@
-gemtap startup: integrator output common mode after a 1 us supply ramp
+gemtap startup: integrator output common mode after a 1 us supply ramp, against Vcm
 
 * SUPPLY RAMP
 * The operating point at t = 0 has every supply at zero, so every capacitor,
@@ -33,29 +33,35 @@ Rtap2 low_src tap2 50
 Rtap1 low_src tap1 50
 Rtap0 low_src tap0 50
 
-.save v(outp) v(outn) v(vdd)
+.save v(outp) v(outn) v(vcm) v(vdd)
 
 * SOLVER
 .options klu
 
 .control
 set num_threads=1
-tran 0.2n 3u
+tran 0.2n 3.2u
 
 * SETTLING OF THE OUTPUT COMMON MODE
-* The final value is the mean over the last 200 ns, which spans 20 CMFB
-* clock periods.
+* A point is out while the common mode is more than 10 mV from its final value
+* (the mean over the last 200 ns, 20 CMFB clock periods) or more than 20 mV
+* from the bias block's Vcm. An output that never settles is out at the last
+* point, which gives 2200 ns.
 let cm = 0.5*(v(outp) + v(outn))
-meas tran cm_final avg cm from=2.8u to=3u
-let cm_error = abs(cm - cm_final)
-meas tran last_out when cm_error=10m cross=last
+meas tran cm_final avg cm from=3u to=3.2u
+meas tran vcm_final avg v(vcm) from=3u to=3.2u
+let out = (abs(cm - cm_final) gt 10m) or (abs(cm - v(vcm)) gt 20m)
+let last_out = vecmax(time*out)
 let settle = (last_out - 1u)*1e9
-if settle < 0
+if settle lt 0
   let settle = 0
 end
-meas tran cm_ripple pp cm from=2.8u to=3u
+meas tran cm_ripple pp cm from=3u to=3.2u
 let ripple_mv = 1e3*cm_ripple
+let vcm_error_mv = 1e3*(cm_final - vcm_final)
 echo "cm_final_v = $&cm_final"
+echo "vcm_v = $&vcm_final"
+echo "cm_vcm_error_mv = $&vcm_error_mv"
 echo "cm_ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle"
 quit

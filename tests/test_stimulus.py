@@ -14,6 +14,13 @@ stimulus = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stimulus)
 
 
+def level(text):
+    if text == "{vdd}":
+        return VDD
+    ramp = re.fullmatch(r"\{vdd\*(\S+)\}", text)
+    return VDD * float(ramp.group(1)) if ramp else float(text)
+
+
 def read_sources(text):
     """PWL corner points of every V source in an include file, by node name."""
     joined = re.sub(r"\n\+ ", " ", text)
@@ -24,7 +31,7 @@ def read_sources(text):
             continue
         fields = match.group(2).split()
         times = [float(value[:-1]) * 1e-12 for value in fields[0::2]]
-        levels = [VDD if value == "{vdd}" else float(value) for value in fields[1::2]]
+        levels = [level(value) for value in fields[1::2]]
         sources[match.group(1)] = (times, levels)
     return sources
 
@@ -149,3 +156,90 @@ def test_command_line_writes_file(tmp_path):
     subprocess.run([sys.executable, str(SCRIPT), "--mode", "walk", "--windows", "2", "--out", str(out)],
                    check=True)
     assert out.read_text() == stimulus.generate("walk", 2, out.read_text().splitlines()[1][2:])
+
+
+def test_default_matches_the_committed_files():
+    folder = SCRIPT.parents[1] / "benches" / "stimulus"
+    for mode, windows in stimulus.STANDARD_SET.items():
+        path = f"benches/stimulus/{mode}.inc"
+        command = f"python3 scripts/stimulus.py --mode {mode} --windows {windows} --out {path}"
+        assert stimulus.generate(mode, windows, command) == (folder / f"{mode}.inc").read_text(), mode
+
+
+def test_short_clock_high_time_moves_q_and_the_falling_edge():
+    sources = read_sources(stimulus.generate("normal", 3, high_ps=4900))
+    clock_edge = clock_time(1, 5, 0)
+    assert value(sources["clk"], clock_edge + 4.85e-9) == pytest.approx(VDD)
+    assert value(sources["clk"], clock_edge + 4.95e-9) == pytest.approx(VDD / 2)
+    assert value(sources["clk"], clock_edge + 5.0e-9) == pytest.approx(0)
+    assert value(sources["clk"], clock_edge + 10.05e-9) == pytest.approx(VDD / 2)
+    assert value(sources["tapi2"], clock_edge + 50e-12) == pytest.approx(VDD / 2)
+    assert value(sources["tapq2"], clock_edge + 4.95e-9) == pytest.approx(VDD / 2)
+    for window in (1, 2):
+        for clock in range(16):
+            t = clock_time(window, clock, 2e-9)
+            assert code(sources, "q", t + 4.9e-9) == code(sources, "i", t)
+            assert value(sources["rdq"], t + 4.9e-9) == pytest.approx(value(sources["rdi"], t))
+
+
+def test_long_clock_high_time_delays_q():
+    sources = read_sources(stimulus.generate("normal", 3, high_ps=5100))
+    clock_edge = clock_time(1, 5, 0)
+    assert value(sources["tapq2"], clock_edge + 5.05e-9) == pytest.approx(VDD)
+    assert value(sources["tapq2"], clock_edge + 5.15e-9) == pytest.approx(VDD / 2)
+    assert value(sources["clk"], clock_edge + 5.15e-9) == pytest.approx(VDD / 2)
+
+
+def test_clock_high_time_is_named_in_the_header(tmp_path):
+    out = tmp_path / "duty.inc"
+    subprocess.run([sys.executable, str(SCRIPT), "--mode", "normal", "--windows", "2",
+                    "--clock-high-ps", "4900", "--out", str(out)], check=True)
+    lines = out.read_text().splitlines()
+    assert "--clock-high-ps 4900" in lines[1]
+    assert any("4.9 ns" in line for line in lines[2:8])
+
+
+def test_clock_high_time_without_room_for_edges_fails(tmp_path):
+    with pytest.raises(ValueError):
+        stimulus.generate("normal", 3, high_ps=9900)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--mode", "normal", "--windows", "3",
+                             "--clock-high-ps", "100", "--out", str(tmp_path / "bad.inc")], capture_output=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "bad.inc").exists()
+
+
+def test_power_up_windows_hold_reset_and_shift_the_sequence():
+    plain = read_sources(stimulus.generate("normal", 2))
+    late = read_sources(stimulus.generate("normal", 2, power_up=3))
+    shift = 3 * 160e-9
+    for clock in range(16):
+        for window in (0, 1, 2):
+            t = clock_time(window, clock)
+            assert value(late["rdi"], t) == VDD and value(late["rsti"], t) == VDD
+            assert value(late["seli"], t) == 0
+        for window in (0, 1, 2):
+            t = clock_time(window, clock)
+            assert code(late, "i", t + shift) == code(plain, "i", t)
+            for name in ("seli", "rdi", "rsti", "rdq"):
+                assert value(late[name], t + shift) == pytest.approx(value(plain[name], t))
+
+
+def test_high_levels_follow_the_supply_ramp():
+    sources = read_sources(stimulus.generate("normal", 1, power_up=2, ramp_ps=200000))
+    assert value(sources["rdi"], 0) == pytest.approx(0)
+    assert value(sources["rdi"], 50e-9) == pytest.approx(VDD / 4)
+    assert value(sources["rdi"], 100e-9) == pytest.approx(VDD / 2)
+    assert value(sources["rdi"], 250e-9) == pytest.approx(VDD)
+    assert value(sources["clk"], 102e-9) == pytest.approx(VDD * 0.51)
+    assert value(sources["clk"], 107e-9) == pytest.approx(0)
+    assert value(sources["tapi0"], 211e-9) == pytest.approx(VDD)
+    assert value(sources["tapi0"], 171e-9) == pytest.approx(VDD * 0.855)
+
+
+def test_power_up_options_are_checked():
+    with pytest.raises(ValueError):
+        stimulus.generate("normal", 2, power_up=1, ramp_ps=200000)
+    with pytest.raises(ValueError):
+        stimulus.generate("normal", 2, power_up=-1)
+    with pytest.raises(ValueError):
+        stimulus.generate("normal", 2, power_up=2, ramp_ps=10050)

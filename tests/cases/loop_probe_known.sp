@@ -1,4 +1,4 @@
-known-answer check of the loop-gain probe used in benches/loops_gm.sp
+known-answer check of the loop-gain probe used in benches/loops.sp
 
 * A transconductor of 1 mS closes a loop on one node with 10 kohm || 100 kohm and
 * 1.5 pF, so the return ratio is 1 mS times that impedance. Cfeed spans the probe

@@ -1,0 +1,40 @@
+gemtap tone with the source common mode 5 mV above the Gm source node, reset window plus five
+
+.include benches/harness.inc
+.include benches/stimulus/normal.inc
+
+* TONE AND COMMON MODE
+* Each half of the tone sits on one side of the source's centre. Rcm keeps the
+* centre floating for the operating point that finds Vs, and is then made
+* 1 mohm, so the common-mode source drives the centre.
+Vtonep srcp centre SIN(0 0.05 50e6 0 0 30)
+Vtonen centre srcn SIN(0 0.05 50e6 0 0 30)
+Vcm cm_drive 0 DC 0
+Rcm cm_drive centre 1T
+
+.save v(outip) v(outin) v(outqp) v(outqn) i(vdd) i(vddd) v(vdd) i(vcm)
+
+* SOLVER
+.options klu
+
+.control
+set num_threads=1
+
+* SOURCE NODE VOLTAGE
+op
+let vs = (v(xdut.xi.xgm.xp.vs) + v(xdut.xi.xgm.xn.vs) + v(xdut.xq.xgm.xp.vs) + v(xdut.xq.xgm.xn.vs))/4
+let centre = vs + 5m
+alter vcm dc = $&centre
+alter rcm = 1m
+echo "vs_v = $&vs"
+echo "source_cm_v = $&centre"
+
+tran 1n 890n
+let start = 0
+.include tone_figures.inc
+meas tran cm_current avg i(vcm) from=160n to=800n
+let cm_current_ua = -1e6 * cm_current
+echo "cm_current_ua = $&cm_current_ua"
+.endc
+
+.end
