@@ -13,6 +13,7 @@ Vcm cm_drive 0 DC 0
 Rcm cm_drive centre 1T
 
 .save v(outip) v(outin) v(outqp) v(outqn) i(vdd) i(vddd) v(vdd) i(vcm)
+.save v(xdut.xi.xgm.xp.vs) v(xdut.xi.xgm.xn.vs) v(xdut.xq.xgm.xp.vs) v(xdut.xq.xgm.xn.vs)
 
 * SOLVER
 .options klu
