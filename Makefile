@@ -21,7 +21,8 @@ tone image alias walk settle noise loops startup:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
 
 # RECORDED CASES
-# Run once and recorded, outside CI.
+# Run once and recorded, outside CI. The image case runs the first two seeds,
+# the fewest that signoff sim takes.
 tone-powerup:
 	signoff sim $(RECORDED) tone_powerup --corner $(CORNER) --out $(RECORDED_OUT)/tone_powerup
 
@@ -29,7 +30,7 @@ tone-cm:
 	signoff sim $(RECORDED) tone_cm --corner $(CORNER) --out $(RECORDED_OUT)/tone_cm
 
 image-duty49:
-	signoff sim $(RECORDED) image_duty49 --corner tt --samples 1 --out $(RECORDED_OUT)/image_duty49
+	signoff sim $(RECORDED) image_duty49 --corner tt --samples 2 -j $(JOBS) --out $(RECORDED_OUT)/image_duty49
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.
