@@ -38,8 +38,8 @@ crossed:
 	rm -rf $(CROSSED_OUT)
 	mkdir -p $(CROSSED_OUT)
 	for bench in $(CROSSED_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
-	xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CROSSED) $$0 --corner $$1 --out build/crossed/$$0_$$1 \
-		> build/crossed/$$0_$$1.log 2>&1 || echo "$$0 at $$1: signoff sim exited with an error"'
+	xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CROSSED) $$0 --corner $$1 --out $(CROSSED_OUT)/$$0_$$1 \
+		> $(CROSSED_OUT)/$$0_$$1.log 2>&1 || echo "$$0 at $$1: signoff sim did not pass, see its log"'
 	$(PYTHON) scripts/crossed_table.py --config $(CROSSED) --runs $(CROSSED_OUT) \
 		--benches "$(CROSSED_BENCHES)" --crossings "$(CROSSINGS)" --out doc/crossed_corners.rst
 
