@@ -107,6 +107,9 @@ iprobeqp 0 gateqp DC 0 AC 0
 vprobeqn gateqn regqn DC 0 AC 0
 iprobeqn 0 gateqn DC 0 AC 0
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 
