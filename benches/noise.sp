@@ -66,6 +66,14 @@ op
 let supply = v(vdd)
 set high = "$&supply"
 
+* SOURCE AT 290 K
+* The offset goes in dtemp because ngspice 45 gives a resistor with its own
+* temp the noise of the circuit temperature plus that temp.
+let source_offset = 16.85 - $temp
+set source_dtemp = "$&source_offset"
+alter @rsrcp[dtemp] = $source_dtemp
+alter @rsrcn[dtemp] = $source_dtemp
+
 * GM AND CS
 * The current into integrator A per volt of EMF, and Cs from the admittance
 * it sees at 5 MHz, where the held resistor and the OTA's finite gain are far

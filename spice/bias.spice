@@ -17,15 +17,15 @@ xrpref5 PREF PREF4 VSS sky130_fd_pr__res_high_po_1p41 l=16.15
 xcgate VDD PGATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the reference noise
 
 * GM RETURNS
-* 100 uA each with one 4 kohm unit against five in the reference, 0.4 V at tt.
-xretip RETIP PGATE SRETIP SRETIP sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xrretip SRETIP VDD VSS sky130_fd_pr__res_high_po_1p41 l=16.15
-xretin RETIN PGATE SRETIN SRETIN sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xrretin SRETIN VDD VSS sky130_fd_pr__res_high_po_1p41 l=16.15
-xretqp RETQP PGATE SRETQP SRETQP sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xrretqp SRETQP VDD VSS sky130_fd_pr__res_high_po_1p41 l=16.15
-xretqn RETQN PGATE SRETQN SRETQN sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xrretqn SRETQN VDD VSS sky130_fd_pr__res_high_po_1p41 l=16.15
+* 120 uA each, six times the reference's density, 0.4 V of degeneration at tt.
+xretip RETIP PGATE SRETIP SRETIP sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xrretip SRETIP VDD VSS sky130_fd_pr__res_high_po_1p41 l=13.265 ; 3.33 kohm
+xretin RETIN PGATE SRETIN SRETIN sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xrretin SRETIN VDD VSS sky130_fd_pr__res_high_po_1p41 l=13.265 ; 3.33 kohm
+xretqp RETQP PGATE SRETQP SRETQP sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xrretqp SRETQP VDD VSS sky130_fd_pr__res_high_po_1p41 l=13.265 ; 3.33 kohm
+xretqn RETQN PGATE SRETQN SRETQN sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xrretqn SRETQN VDD VSS sky130_fd_pr__res_high_po_1p41 l=13.265 ; 3.33 kohm
 
 * 20 UA SOURCES
 xgmi GMI PGATE SGMI SGMI sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -4,7 +4,7 @@
 .subckt gm_side IN D4 D2 D1 REG GATE NBIAS PBIAS VDD VSS
 
 * input resistor
-xrin IN VS VSS sky130_fd_pr__res_high_po_5p73 l=16.3 ; 1 kohm, 93 um2 for matching
+xrin IN VS VSS sky130_fd_pr__res_high_po_5p73 l=7.55 ; 500 ohm, 43 um2 for matching
 
 * splitter units, one instance each for their own mismatch draws
 xu1 D4 GATE VS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -24,14 +24,14 @@ xload REG PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd
 xcomp GATE VS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; compensation, 0.13 pF
 
 * sink
-xsink VS NBIAS SINK VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrsink SINK VSS VSS sky130_fd_pr__res_high_po_2p85 l=16.3 ; 2 kohm, 0.2 V at 100 uA
+xsink VS NBIAS SINK VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; six times the IBN diode
+xrsink SINK VSS VSS sky130_fd_pr__res_high_po_2p85 l=13.38 ; 1.67 kohm, 0.2 V at 120 uA
 .ends gm_side
 
 * SHARED BIAS
 .subckt gm_bias IBN PBIAS VDD VSS
 
-* IBN diode, a fifth of each sink
+* IBN diode, a sixth of each sink
 * Low-Vt keeps IBN near 0.9 V at ss_cold, so the PMOS source feeding it has room
 * for its degeneration.
 xdiode IBN IBN DEGEN1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

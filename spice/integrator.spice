@@ -88,16 +88,16 @@ XS4n rbn PH2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 .subckt integrator_feedback INP INN OUTP OUTN RST RST_B VSS
 
 * FEEDBACK CAPACITORS
-XCsp OUTN INP sky130_fd_pr__cap_mim_m3_1 w=86.9 l=86.9 ; 15.2 pF centres the gain between ss_hot and ff_cold
-XCsn OUTP INN sky130_fd_pr__cap_mim_m3_1 w=86.9 l=86.9 ; own instance for its own mismatch draw
+XCsp OUTN INP sky130_fd_pr__cap_mim_m3_1 w=117.1 l=117.1 ; 27.5 pF centres the gain between ss_hot and ff_cold
+XCsn OUTP INN sky130_fd_pr__cap_mim_m3_1 w=117.1 l=117.1 ; own instance for its own mismatch draw
 
 * RESET GATES
 * The PMOS well is tied to the output side, so the gate has no body effect
-* once both sides meet near Vcm. 360 ohm at ss_cold.
-XMrpn OUTN RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; with XMrpp under 570 ohm at ss_cold
-XMrpp OUTN RST_B INP OUTN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; carries most of the current near Vcm
-XMrnn OUTP RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XMrpn
-XMrnp OUTP RST_B INN OUTP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XMrpp
+* once both sides meet near Vcm. 265 ohm at ss_cold.
+XMrpn OUTN RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; with XMrpp under 320 ohm at ss_cold
+XMrpp OUTN RST_B INP OUTN sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; carries most of the current near Vcm
+XMrnn OUTP RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; as XMrpn
+XMrnp OUTP RST_B INN OUTP sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; as XMrpp
 
 .ends integrator_feedback
 
