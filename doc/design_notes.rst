@@ -173,5 +173,75 @@ Both walks in one transient
 
 Gain at the edge of its window at ss_hot
    With Cs = 16 pF the tone bench gave 9.46 dB at tt, 7.09 dB at ss_hot and
-   11.98 dB at ff_cold, 0.09 dB inside the 7 dB limit. Cs is now 15.2 pF,
+   11.98 dB at ff_cold, 0.09 dB inside the 7 dB limit. Cs became 15.2 pF,
    which gives 9.92, 7.55 and 12.45 dB, about 0.55 dB inside either limit.
+   With the 500 ohm input resistors below, Cs is 27.5 pF, which gives
+   9.86, 7.57 and 12.24 dB (schematic runs at tt, ss_hot and ff_cold).
+
+Closing the corners
+-------------------
+
+These entries come from the second round of work on the schematic, which
+closed the noise figure, the cost of sign-off and the crossed corners.
+
+Noise figure over its limit, attempts
+   Every current noise, the units' partition noise included, refers to the
+   EMF through the square of Rin + 100 ohm + Z_Vs, so the input resistor is
+   the strongest knob. Each attempt below is a run of the noise bench at tt
+   on the schematic, in source units. Split is the units' partition noise,
+   and the Gm side holds the input resistors, regulators and sinks.
+
+   =====  ===========================================  ======  =====  =======  ========  =======
+   Try    Change                                       nf_db   Split  Gm side  Returns   Readout
+   =====  ===========================================  ======  =====  =======  ========  =======
+   0      First circuit, source at 290 K               22.42   92.5   43.3     18.0      16.8
+   1      Rin 500 ohm, 120 uA a side, Cs 27.5 pF,      19.23   32.3   26.0     6.7       16.2
+          reset gates 1.4 times wider
+   2      1 plus steering switches w = 12 um (kept)    19.24   32.3   26.0     6.7       16.3
+   3      2 plus regulator and load a third wider      19.10   32.1   23.8     6.6       16.2
+   =====  ===========================================  ======  =====  =======  ========  =======
+
+   Try 3 raised the regulated loop's gain at 50 MHz at ss_hot only from 7.44
+   to 7.93 for about 0.58 mW, so it was dropped. The readout term (16 units)
+   is now the largest single one, and Ch of 12 pF and a quieter OTA in
+   readout were not tried.
+
+Source resistors at the corner temperature
+   The noise bench's source resistors sat at the corner temperature, which
+   read about 0.15 dB low against the 290 K reference. A resistor given its
+   own temp in ngspice 45 made the noise of the circuit temperature plus that
+   value (temp = 16.85 at 27 C gave 317 K), so the bench sets dtemp to
+   16.85 C less the corner temperature, and the run shows the source at 290 K.
+
+Units near triode at ss_cold
+   With 500 ohm and 120 uA the peak unit current pulled the part drain down
+   and left the 4-unit units 25 mV above V_DSAT at the -100 mV peak at
+   ss_cold. Steering switches 1.5 times wider (w = 12 um) raise the part
+   drain by 20 mV and restore 46 mV.
+
+Regulated loop gain below the plan's 9 at 50 MHz
+   The loop's gain at 50 MHz falls with Rin, from 9.61 to 7.44 at ss_hot
+   (9.32 at ss_cold). Worst image rejection over the seeds run fell from
+   51.9 to 41.8 dB (tt, 1.62 V, -40 C, sample 4), with 0.9 degrees of phase
+   error, which is the Z_Vs cost that the plan foresaw. Both image rows still
+   hold, so the rule of 9 or more is left unmet and the loop is unchanged.
+
+Startup blind to a stuck output
+   The startup figure took the last time the output common mode left 10 mV of
+   its own final value and never compared that value with Vcm, so an output
+   stuck at a rail read 0 ns and passed. A point now also counts as unsettled
+   while the common mode is more than 20 mV from Vcm, over a 3.2 us run, so an
+   output that never settles reads 2200 ns against the 2000 ns limit.
+
+Loop margins passed without a crossing
+   The OTA and CMFB margins started at 180 degrees, and a failed meas kept its
+   previous value, so a loop that never crossed unity gain was dropped or read
+   a stale crossing. One include, shared by the loops bench and its test case,
+   now finds the first unity-gain fall with vector operations and gives
+   -1000 degrees when there is none.
+
+KLU in the loop sweeps
+   The sweeps of the loops bench gave the same margins with KLU in half the
+   CPU (120 s against 229 s at tt, two runs in turn on this machine), so the
+   loops deck uses it like the transients. Only .noise keeps the default
+   solver.
