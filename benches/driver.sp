@@ -44,7 +44,7 @@ Xdriver tapi2 tapi1 tapi0 seli rd rst clk
 + rda rda_b rdb rdb_b rsta rsta_b rstb rstb_b ph1 ph1_b ph2 ph2_b vddd 0 tap_driver
 Xread hold hold hold hold rda rda_b rdb rdb_b hold hold vdd 0 readout
 
-* Copies of the integrators' reset gates and CMFB switches, both sides
+* Reset gates and CMFB switches of both integrators
 XMrsta1 hold rsta hold 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMrsta2 hold rsta_b hold hold sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMrstb1 hold rstb hold 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -82,7 +82,8 @@ let half = 0.5 * supply
 * Changes fall on 160 ns + 10 ns k. At each one, the gate that a part leaves
 * must stay above 3/4 of the supply until the gate that it moves to is
 * there, because a steering switch conducts only near the top of its
-* swing. The returns are held to the same rule at 1/4 of the supply.
+* swing. The returns are held to the same rule at 1/4 of the supply. A
+* missing edge leaves the preset times and reads as an overlap of -2 s.
 compose bit2 values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose bit1 values 0 1 0 1 1 0 1 0 1 0 1 0 0 1 0 1
 compose bit0 values 0 1 0 0 0 1 1 0 1 0 0 1 1 1 0 1
@@ -133,6 +134,8 @@ while change < 33
       end
       set old_gate = "{$old_sign}{$&weight}{$old_side}"
       set new_gate = "{$new_sign}{$&weight}{$new_side}"
+      let made = 1
+      let broken = -1
       meas tran made when v($new_gate)=top rise=1 from=$&start to=$&stop
       meas tran broken when v($old_gate)=top fall=1 from=$&start to=$&stop
       let overlap = broken - made
@@ -144,6 +147,8 @@ while change < 33
       if part = 0
         set old_return = "r{$old_sign}{$old_side}_b"
         set new_return = "r{$new_sign}{$new_side}_b"
+        let return_made = 1
+        let return_broken = -1
         meas tran return_made when v($new_return)=bottom fall=1 from=$&start to=$&stop
         meas tran return_broken when v($old_return)=bottom rise=1 from=$&start to=$&stop
         let return_worst = min(return_worst, return_broken - return_made)

@@ -3,40 +3,39 @@
 + RDA RDA_B RDB RDB_B RSTA RSTA_B RSTB RSTB_B PH1 PH1_B PH2 PH2_B VDDD VSS
 
 * INPUT STAGES
-* Each true and complement copy also feeds an RC delay. A steering gate turns
-* on from the fast copy and off from the slow one, so the old path of a part
-* stays on while the new gate rises (make before break). A steering switch
-* conducts only in the top quarter of its gate swing, so gates that merely
-* crossed at mid-rail would leave the part drain floating. The delay is an RC
-* rather than an inverter chain to keep the transistor count, and with it
-* the transient's cost, down.
+* Each true and complement copy also feeds an RC delay, which keeps the old
+* path of a part on while the new gate rises (make before break). A steering
+* switch conducts only in the top quarter of its gate swing, so gates that
+* merely crossed at mid-rail would leave the part drain floating. The delay
+* is an RC rather than an inverter chain to keep the transistor count, and
+* with it the transient's cost, down.
 Xtap2_1 TAP2 VSS VSS VDDD VDDD tap2_bar sky130_fd_sc_hd__inv_1
 Xtap2_2 tap2_bar VSS VSS VDDD VDDD tap2_true sky130_fd_sc_hd__inv_1
-Xrtap2b tap2_bar tap2_bar_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; 41 kohm, about 0.4 ns with the MIM and the NOR input
-Xctap2b tap2_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
+Xrtap2b tap2_bar tap2_bar_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; 41 kohm, about 0.9 ns with the MIM and the gate inputs
+Xctap2b tap2_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF
 Xrtap2t tap2_true tap2_true_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; as above
-Xctap2t tap2_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xctap2t tap2_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 Xtap1_1 TAP1 VSS VSS VDDD VDDD tap1_bar sky130_fd_sc_hd__inv_1
 Xtap1_2 tap1_bar VSS VSS VDDD VDDD tap1_true sky130_fd_sc_hd__inv_1
 Xrtap1b tap1_bar tap1_bar_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; as for TAP2
-Xctap1b tap1_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xctap1b tap1_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xrtap1t tap1_true tap1_true_slow VSS sky130_fd_pr__res_high_po_0p35 l=36
-Xctap1t tap1_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xctap1t tap1_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 Xtap0_1 TAP0 VSS VSS VDDD VDDD tap0_bar sky130_fd_sc_hd__inv_1
 Xtap0_2 tap0_bar VSS VSS VDDD VDDD tap0_true sky130_fd_sc_hd__inv_1
 Xrtap0b tap0_bar tap0_bar_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; as for TAP2
-Xctap0b tap0_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xctap0b tap0_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xrtap0t tap0_true tap0_true_slow VSS sky130_fd_pr__res_high_po_0p35 l=36
-Xctap0t tap0_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xctap0t tap0_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-Xsel_1 SEL VSS VSS VDDD VDDD sel_bar sky130_fd_sc_hd__inv_2 ; also drives the readout and reset decode
-Xsel_2 sel_bar VSS VSS VDDD VDDD sel_true sky130_fd_sc_hd__inv_2 ; as Xsel_1, to keep the two enables in step
+Xsel_1 SEL VSS VSS VDDD VDDD sel_bar sky130_fd_sc_hd__inv_4 ; six part gates and the decode, kept in pace with the tap bits
+Xsel_2 sel_bar VSS VSS VDDD VDDD sel_true sky130_fd_sc_hd__inv_4 ; as Xsel_1
 Xrselb sel_bar sel_bar_slow VSS sky130_fd_pr__res_high_po_0p35 l=36 ; as for TAP2
-Xcselb sel_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xcselb sel_bar_slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, because the SEL copies reach six gates and land later than the tap bits
 Xrselt sel_true sel_true_slow VSS sky130_fd_pr__res_high_po_0p35 l=36
-Xcselt sel_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xcselt sel_true_slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 Xrd_1 RD VSS VSS VDDD VDDD rd_bar sky130_fd_sc_hd__inv_1
 Xrd_2 rd_bar VSS VSS VDDD VDDD rd_true sky130_fd_sc_hd__inv_1
@@ -47,36 +46,27 @@ Xrst_2 rst_bar VSS VSS VDDD VDDD rst_true sky130_fd_sc_hd__inv_1
 Xclk_1 CLK VSS VSS VDDD VDDD clk_bar sky130_fd_sc_hd__inv_1
 Xclk_2 clk_bar VSS VSS VDDD VDDD clk_true sky130_fd_sc_hd__inv_1
 
-* STEERING ENABLES
-* Active low. An enable is asserted while either copy of its input is, which
-* stretches it by the RC delay at the trailing edge only.
-Xen_a sel_true sel_true_slow VSS VSS VDDD VDDD a_off sky130_fd_sc_hd__nor2_1
-Xen_b sel_bar sel_bar_slow VSS VSS VDDD VDDD b_off sky130_fd_sc_hd__nor2_1
-Xen_s4 tap2_true tap2_true_slow VSS VSS VDDD VDDD s4_off sky130_fd_sc_hd__nor2_1
-Xen_c4 tap2_bar tap2_bar_slow VSS VSS VDDD VDDD c4_off sky130_fd_sc_hd__nor2_1
-Xen_s2 tap1_true tap1_true_slow VSS VSS VDDD VDDD s2_off sky130_fd_sc_hd__nor2_1
-Xen_c2 tap1_bar tap1_bar_slow VSS VSS VDDD VDDD c2_off sky130_fd_sc_hd__nor2_1
-Xen_s1 tap0_true tap0_true_slow VSS VSS VDDD VDDD s1_off sky130_fd_sc_hd__nor2_1
-Xen_c1 tap0_bar tap0_bar_slow VSS VSS VDDD VDDD c1_off sky130_fd_sc_hd__nor2_1
-
 * PART GATES
-* A part gate is on while both its integrator and its sign are enabled. Each
-* pair of enables overlaps, so one of the four gates of a part is always on,
-* even when SEL and the tap bit change on the same edge.
-Xs4a a_off s4_off VSS VSS VDDD VDDD S4A sky130_fd_sc_hd__nor2_2 ; two 8 um switches and a return inverter
-Xc4a a_off c4_off VSS VSS VDDD VDDD C4A sky130_fd_sc_hd__nor2_2 ; as above
-Xs4b b_off s4_off VSS VSS VDDD VDDD S4B sky130_fd_sc_hd__nor2_2 ; as above
-Xc4b b_off c4_off VSS VSS VDDD VDDD C4B sky130_fd_sc_hd__nor2_2 ; as above
+* A gate turns on when both fast copies select it and stays on while both
+* slow copies still do, so the old gate of a part holds until the new one is
+* up. Fast and slow pairs are never mixed, because an enable for the
+* integrator and another for the sign would briefly turn on the two gates
+* that neither the old nor the new code selects when SEL and a tap bit change
+* on the same edge.
+Xs4a sel_bar tap2_bar sel_bar_slow tap2_bar_slow VSS VSS VDDD VDDD S4A sky130_fd_sc_hd__o22ai_2 ; two 8 um switches and a return inverter
+Xc4a sel_bar tap2_true sel_bar_slow tap2_true_slow VSS VSS VDDD VDDD C4A sky130_fd_sc_hd__o22ai_2 ; as above
+Xs4b sel_true tap2_bar sel_true_slow tap2_bar_slow VSS VSS VDDD VDDD S4B sky130_fd_sc_hd__o22ai_2 ; as above
+Xc4b sel_true tap2_true sel_true_slow tap2_true_slow VSS VSS VDDD VDDD C4B sky130_fd_sc_hd__o22ai_2 ; as above
 
-Xs2a a_off s2_off VSS VSS VDDD VDDD S2A sky130_fd_sc_hd__nor2_2 ; nor2_1 let the part drain dip 79 mV at ss_cold
-Xc2a a_off c2_off VSS VSS VDDD VDDD C2A sky130_fd_sc_hd__nor2_2
-Xs2b b_off s2_off VSS VSS VDDD VDDD S2B sky130_fd_sc_hd__nor2_2
-Xc2b b_off c2_off VSS VSS VDDD VDDD C2B sky130_fd_sc_hd__nor2_2
+Xs2a sel_bar tap1_bar sel_bar_slow tap1_bar_slow VSS VSS VDDD VDDD S2A sky130_fd_sc_hd__o22ai_1 ; two 8 um switches
+Xc2a sel_bar tap1_true sel_bar_slow tap1_true_slow VSS VSS VDDD VDDD C2A sky130_fd_sc_hd__o22ai_1
+Xs2b sel_true tap1_bar sel_true_slow tap1_bar_slow VSS VSS VDDD VDDD S2B sky130_fd_sc_hd__o22ai_1
+Xc2b sel_true tap1_true sel_true_slow tap1_true_slow VSS VSS VDDD VDDD C2B sky130_fd_sc_hd__o22ai_1
 
-Xs1a a_off s1_off VSS VSS VDDD VDDD S1A sky130_fd_sc_hd__nor2_2 ; as S2A
-Xc1a a_off c1_off VSS VSS VDDD VDDD C1A sky130_fd_sc_hd__nor2_2
-Xs1b b_off s1_off VSS VSS VDDD VDDD S1B sky130_fd_sc_hd__nor2_2
-Xc1b b_off c1_off VSS VSS VDDD VDDD C1B sky130_fd_sc_hd__nor2_2
+Xs1a sel_bar tap0_bar sel_bar_slow tap0_bar_slow VSS VSS VDDD VDDD S1A sky130_fd_sc_hd__o22ai_1 ; two 8 um switches
+Xc1a sel_bar tap0_true sel_bar_slow tap0_true_slow VSS VSS VDDD VDDD C1A sky130_fd_sc_hd__o22ai_1
+Xs1b sel_true tap0_bar sel_true_slow tap0_bar_slow VSS VSS VDDD VDDD S1B sky130_fd_sc_hd__o22ai_1
+Xc1b sel_true tap0_true sel_true_slow tap0_true_slow VSS VSS VDDD VDDD C1B sky130_fd_sc_hd__o22ai_1
 
 * RETURN GATES
 * The returns follow the 4-unit part, so each is the complement of its part
