@@ -85,18 +85,28 @@ Xrdb_2 rdb_int VSS VSS VDDD VDDD RDB sky130_fd_sc_hd__inv_2
 Xrdb_3 rdb_int VSS VSS VDDD VDDD rdb_buffer sky130_fd_sc_hd__inv_1
 Xrdb_4 rdb_buffer VSS VSS VDDD VDDD RDB_B sky130_fd_sc_hd__inv_4
 
+* RESET BOTH
+* RD and RST together reset both integrators, which only the start-up window
+* asks for. In normal operation they meet only while RD falls and RST rises,
+* for as long as the skew between them. The RC filter passes the pair only
+* after it has held for about 3 ns, so the integrating side never sees that
+* overlap, whichever edge comes first.
+Xboth_1 rd_true rst_true VSS VSS VDDD VDDD both_n sky130_fd_sc_hd__nand2_1
+Xrboth both_n both_n_slow VSS sky130_fd_pr__res_high_po_0p35 l=45 ; 50 kohm, 5 ns with the MIM
+Xcboth both_n_slow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF
+Xboth_2 both_n both_n_slow VSS VSS VDDD VDDD both sky130_fd_sc_hd__nor2_1
+
 * RESET
 * A reset gate turns on only once its own readout PMOS gate has risen past
 * mid-rail, because the readout PMOS (about 0.8 pF of gate) is still
 * conducting for several hundred ps after RD falls. RST rises two stages
-* late as well, so the integrating side sees no reset glitch while RD and
-* RST cross. RD asserted bypasses both for the start-up reset window.
-Xrsta_1 sel_bar_late rd_true RDA_B rd_true rst_ready VSS VSS VDDD VDDD rsta_int sky130_fd_sc_hd__o221ai_1
+* late as well.
+Xrsta_1 sel_bar_late both RDA_B both rst_ready VSS VSS VDDD VDDD rsta_int sky130_fd_sc_hd__o221ai_1
 Xrsta_2 rsta_int VSS VSS VDDD VDDD RSTA sky130_fd_sc_hd__inv_2
 Xrsta_3 rsta_int VSS VSS VDDD VDDD rsta_buffer sky130_fd_sc_hd__inv_1
 Xrsta_4 rsta_buffer VSS VSS VDDD VDDD RSTA_B sky130_fd_sc_hd__inv_4
 
-Xrstb_1 sel_true_late rd_true RDB_B rd_true rst_ready VSS VSS VDDD VDDD rstb_int sky130_fd_sc_hd__o221ai_1
+Xrstb_1 sel_true_late both RDB_B both rst_ready VSS VSS VDDD VDDD rstb_int sky130_fd_sc_hd__o221ai_1
 Xrstb_2 rstb_int VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__inv_2
 Xrstb_3 rstb_int VSS VSS VDDD VDDD rstb_buffer sky130_fd_sc_hd__inv_1
 Xrstb_4 rstb_buffer VSS VSS VDDD VDDD RSTB_B sky130_fd_sc_hd__inv_4
