@@ -5,13 +5,13 @@ JOBS ?= $(shell nproc)
 BENCHES := tone image alias walk settle noise loops startup
 RECORDED := recorded/cases.toml
 CROSSED := recorded/crossed.toml
-CROSSED_BENCHES ?= tone settle loops startup
+CROSSED_BENCHES ?= tone settle loops startup driver
 CROSSINGS ?= ss_cold_rclow ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow sf_cold sf_hot fs_cold fs_hot ss_cold_highvdd
 RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed \
-	tone-powerup tone-cm image-duty49 $(BENCHES)
+	tone-powerup tone-cm image-duty49 driver $(BENCHES)
 
 all: tone
 
@@ -31,6 +31,9 @@ tone-cm:
 
 image-duty49:
 	signoff sim $(RECORDED) image_duty49 --corner tt --samples 2 -j $(JOBS) --out $(RECORDED_OUT)/image_duty49
+
+driver:
+	signoff sim $(RECORDED) driver --corner $(CORNER) --out $(RECORDED_OUT)/driver_$(CORNER)
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.

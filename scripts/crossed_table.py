@@ -13,6 +13,13 @@ from runlog import RunLogError, read_figures, take
 
 TITLE = "Crossed corners"
 
+# Benches with no locked row, and the summary figures of each that the table
+# lists (the driver bench also prints every gate's own overlap)
+SUMMARY_FIGURES = {
+    "driver": ("overlap_ps", "return_overlap_ps", "dip_mv", "glitch_lead_mv", "glitch_lag_mv",
+               "idle_gap_lead_ps", "idle_gap_lag_ps"),
+}
+
 
 def load_config(path, root):
     """Corners, rows and cells of a configuration with its included files."""
@@ -68,6 +75,14 @@ def results(config, runs, benches, crossings):
             if not rows:
                 if figures is None:
                     table.append((f"{bench} (no locked row)", crossing, "no run", "", "missing"))
+                if figures is not None and bench in SUMMARY_FIGURES:
+                    for name in SUMMARY_FIGURES[bench]:
+                        try:
+                            value, status = f"{take(figures, name):.5g}", "printed"
+                        except RunLogError:
+                            value, status, complete = "missing", "missing", False
+                        table.append((f"{bench}.{name}", crossing, value, "no locked row", status))
+                    continue
                 for name, value in sorted((figures or {}).items()):
                     table.append((f"{bench}.{name}", crossing, f"{value:.5g}", "no locked row", "printed"))
                 continue

@@ -7,11 +7,11 @@ from conftest import CASES, ROOT
 SCRIPT = os.path.join(ROOT, "scripts", "crossed_table.py")
 
 
-def table(case, tmp_path, crossings="sf_cold fs_hot"):
+def table(case, tmp_path, crossings="sf_cold fs_hot", benches="tone startup"):
     """Exit status and the results table rows of the script on a case folder."""
     out = tmp_path / "crossed.rst"
     result = subprocess.run([sys.executable, SCRIPT, "--config", "recorded/crossed.toml", "--root", ROOT,
-                             "--runs", os.path.join(CASES, case), "--benches", "tone startup",
+                             "--runs", os.path.join(CASES, case), "--benches", benches,
                              "--crossings", crossings, "--out", str(out)],
                             capture_output=True, text=True, cwd=ROOT)
     rows = {}
@@ -67,3 +67,12 @@ def test_missing_run_fails(tmp_path):
 def test_unknown_crossing_fails(tmp_path):
     status, _ = table("crossed_known", tmp_path, "nocorner")
     assert status != 0
+
+
+def test_driver_lists_its_summary_figures_and_fails_on_a_missing_one(tmp_path):
+    status, rows = table("crossed_driver", tmp_path, benches="driver")
+    assert status != 0
+    assert rows[("driver.overlap_ps", "sf_cold")] == ("40", "printed")
+    assert rows[("driver.dip_mv", "fs_hot")] == ("58", "printed")
+    assert rows[("driver.idle_gap_lag_ps", "fs_hot")] == ("missing", "missing")
+    assert not any("overlap_on" in figure for figure, _ in rows)
