@@ -11,7 +11,7 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed \
-	tone-powerup tone-cm image-duty49 driver $(BENCHES)
+	tone-powerup tone-cm image-duty49 driver driver-drawn $(BENCHES)
 
 all: tone
 
@@ -34,6 +34,16 @@ image-duty49:
 
 driver:
 	signoff sim $(RECORDED) driver --corner $(CORNER) --out $(RECORDED_OUT)/driver_$(CORNER)
+
+# The driver bench again with every kit cell as extracted from its layout,
+# because signoff sim keeps the kit's netlists, which have no junction areas.
+KIT_CELLS := inv_1 inv_2 inv_4 nand2_1 nor2_1 a22o_2 o22a_2 o221ai_1
+driver-drawn: driver
+	for cell in $(KIT_CELLS); do signoff extract $(RECORDED) sky130_fd_sc_hd__$$cell || exit 1; done
+	$(PYTHON) scripts/drawn_cells.py $(RECORDED_OUT)/driver_$(CORNER)/spec/driver/$(CORNER) build/extracted \
+		$(RECORDED_OUT)/driver_drawn_$(CORNER)
+	grep -E "^(overlap_ps|return_overlap_ps|dip_mv|glitch_lead_mv|glitch_lag_mv|idle_gap_lead_ps|idle_gap_lag_ps) " \
+		$(RECORDED_OUT)/driver_drawn_$(CORNER)/run.log
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.
