@@ -72,8 +72,8 @@ Xdriver TAP2 TAP1 TAP0 SEL RD RST CLK
 Xinta ap an aoutp aoutn rsta rsta_b ph1 ph1_b ph2 ph2_b VCM IBA VDD VSS integrator
 Xintb bp bn boutp boutn rstb rstb_b ph1 ph1_b ph2 ph2_b VCM IBB VDD VSS integrator
 Xread aoutp aoutn boutp boutn rda rda_b rdb rdb_b OUTP OUTN VDD VSS readout
-Xhelpa xinta.cmc IBA aoutp aoutn VCM cmfb_op_helper
-Xhelpb xintb.cmc IBB boutp boutn VCM cmfb_op_helper
+Xhelpa xinta.cmc xinta.vref aoutp aoutn VCM cmfb_op_helper
+Xhelpb xintb.cmc xintb.vref boutp boutn VCM cmfb_op_helper
 .ends channel_probed
 
 * The helpers give each CMFB control node its operating point, as in the

@@ -24,8 +24,8 @@ Rheld_ap ap aoutn 20k noisy=0
 Rheld_an an aoutp 20k noisy=0
 Rheld_bp bp boutn 20k noisy=0
 Rheld_bn bn boutp 20k noisy=0
-Xhelpa xinta.cmc IBA aoutp aoutn VCM cmfb_op_helper
-Xhelpb xintb.cmc IBB boutp boutn VCM cmfb_op_helper
+Xhelpa xinta.cmc xinta.vref aoutp aoutn VCM cmfb_op_helper
+Xhelpb xintb.cmc xintb.vref boutp boutn VCM cmfb_op_helper
 .ends channel_held
 
 * SUPPLIES

@@ -104,6 +104,32 @@ XMrnp OUTP RST_B INN OUTP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.
 
 .subckt integrator INP INN OUTP OUTN RST RST_B PH1 PH1_B PH2 PH2_B VCM IB VDD VSS
 Xota INP INN OUTP OUTN cmc IB VDD VSS integrator_ota
-Xcmfb OUTP OUTN cmc VCM IB PH1 PH1_B PH2 PH2_B VDD VSS integrator_cmfb
+Xcmfb OUTP OUTN cmc VCM vref PH1 PH1_B PH2 PH2_B VDD VSS integrator_cmfb
 Xfb INP INN OUTP OUTN RST RST_B VSS integrator_feedback
+
+* CMFB REFERENCE
+* A 1/16 replica of one OTA half, inputs at Vcm, whose diode-connected sink
+* gives the gate voltage at which the sinks balance the fold, keeper and input
+* currents. The CMFB holds the control node at this reference, so the output
+* common mode lands on Vcm at every corner. The devices keep the OTA's
+* geometry, densities and bias, and every drain but the output sits where the
+* OTA's does. XR6 is 5 % wider than 19/16 of a unit because the replica output sits at one
+* sink Vgs, 0.1 to 0.3 V below Vcm, which raises its fold node current. The
+* wider sink lowers the reference by the 4 to 5 mV that this costs.
+XRb1 rvbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMb1
+XRb2 rvbp rvbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XMb2
+XRb3 rvbcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMb3
+XRb4 rvbcp rvbcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; as XMb4
+XRb5 rvbcn rvbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XMb5
+XRb6 rvbcn rvbcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMb6
+XR0 rtail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA, one XM0 unit for two inputs
+XR1a rfold VCM rtail VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.3 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 ; XM1a over 16
+XR1b rmir VCM rtail VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.3 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 ; as XR1a
+XR3d rmirx rmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; XM3dn over 16
+XR3c rmir rvbcp rmirx VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.363 as=1.363 pd=9.98 ps=9.98 ; XM3cn over 16
+XR3 rfold rmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; XM3n over 16, same unit as XR3d
+XRk rfold rvbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XM3kn over 16
+XR4 vref rvbcp rfold VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=0.35 ad=2.726 as=2.726 pd=19.38 ps=19.38 ; XM4n over 16
+XR5 vref rvbcn rsink VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; XM5n over 16
+XR6 rsink vref VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 20/16 of a unit, see below
 .ends integrator
