@@ -245,3 +245,59 @@ KLU in the loop sweeps
    CPU (120 s against 229 s at tt, two runs in turn on this machine), so the
    loops deck uses it like the transients. Only .noise keeps the default
    solver.
+
+Output common mode off Vcm over process
+   The integrator's output common mode settled 17 mV below Vcm at ss_cold
+   and 25 mV above it at fs, 1.62 V, 85 C, where the repaired startup bench
+   failed. The switched-capacitor CMFB held the control node at the IB diode
+   voltage, while the sinks need a gate voltage that follows the fold PMOS,
+   the keeper and the input devices, which are other device types at other
+   V_DS. A 1/16 replica of one OTA half, with its inputs at Vcm and a
+   diode-connected sink behind a copy of the NMOS cascode, now makes the CMFB
+   reference. Its sink is 5 % wider than the exact scale, because the
+   replica's output sits one sink V_GS below Vcm. The startup bench reads the
+   common mode within 11 mV of Vcm at every locked and crossed corner
+   (schematic, before the merge with the 27.5 pF integrator). The replica
+   costs about 0.37 mW for the four integrators.
+
+Integrating side reset while RD and RST cross
+   The reset decode of the integrating side was RD and a delayed RST, so with
+   RST 300 ps ahead of RD its reset gates rose to 1.6 V at tt (1.95 V at
+   ff_cold) for a few hundred picoseconds. RD and RST now pass a 51 kohm and
+   100 fF filter before they reset both integrators, so only an overlap of
+   about 3 ns or more does it. The driver bench reads 0.55 mV on the
+   integrating side's reset gates with RST 300 ps ahead or behind, at tt and
+   ff_cold, and 0.56 mV with RST 3 ns ahead at ff_cold.
+
+Leaner tap driver not kept
+   A driver with RC-delayed enables and o22ai part gates (276 transistors
+   against 382, plus nine res_high_po and nine MIM capacitors) kept the
+   make-before-break overlap (348 ps at ss_cold), but the walk's tap error
+   rose to 2.24 % at tt, 1.62 V, seed 1, mostly at code 4, and its cause was
+   not found. It also saved only 15 % of the tone bench's CPU (223 s against
+   263 s, both runs at once on one machine). The first driver is kept, with
+   the reset filter above.
+
+Make-before-break overlap eroded by the wider switches
+   The steering switches became 1.5 times wider for the units' headroom, and
+   their gates load the a22o_2 part gates more. The driver bench now reads a
+   worst overlap of 10 ps at tt, 0.9 ps at ff_cold and 23 ps at ss_cold, and a
+   part-drain dip of 97, 104 and 80 mV, against 40 ps and 57 mV before (kit
+   cell netlists). The overlap is still positive at every locked corner, and
+   the rows that a dip would move (tone, walk) are met. Stronger part gates
+   double their transistors, which the cost of sign-off can not take now.
+
+Kit cells without junction areas
+   signoff accepts parasitics = "c" on the driver's sky130_fd_sc_hd cells,
+   but signoff sim still writes the kit's netlists, which have no ad, as, pd
+   or ps. The driver bench therefore has a second run, `make driver-drawn`,
+   that swaps in each cell as signoff extract writes it from the kit's layout.
+
+Cost of a whole-circuit run
+   ngspice's own accounting of the tone deck at tt (old circuit, KLU) gives
+   253 s in all: 50 s to expand and parse the netlist, 161 s in device
+   evaluation and 30 s in the sparse solver, over 5781 time points at 4.5
+   iterations each. Device evaluation dominates, and most time points are
+   forced by the 100 ps control and clock edges. Device bypass
+   (bypass = 1) cut the evaluation by about 18 % but moved the gain by
+   0.01 dB, so it is not used.
