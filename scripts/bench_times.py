@@ -14,12 +14,9 @@ def run_seconds(folder):
     return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(deck)
 
 
-def table(spec_folder):
-    """Markdown table of the run times of each bench under a signoff spec folder."""
-    if not os.path.isdir(spec_folder):
-        raise FileNotFoundError(f"no run folder at {spec_folder}")
-    lines = ["| Bench | Runs | Minutes, all runs | Minutes, longest run |", "| --- | --- | --- | --- |"]
-    every = []
+def bench_runs(spec_folder):
+    """Run times of each bench under a spec folder, by bench name."""
+    runs = {}
     for bench in sorted(os.listdir(spec_folder)):
         path = os.path.join(spec_folder, bench)
         if not os.path.isdir(path):
@@ -27,11 +24,33 @@ def table(spec_folder):
         times = [run_seconds(os.path.join(path, run)) for run in sorted(os.listdir(path))]
         times = [time for time in times if time is not None]
         if times:
-            lines.append(f"| {bench} | {len(times)} | {sum(times) / 60:.1f} | {max(times) / 60:.1f} |")
-            every += times
+            runs[bench] = times
+    return runs
+
+
+def table(spec_folder):
+    """Markdown table of the run times of each bench under a signoff spec folder.
+
+    The planted faults' reruns, which signoff keeps beside the spec folder in
+    faults/NAME/run/spec, are rows of their own."""
+    if not os.path.isdir(spec_folder):
+        raise FileNotFoundError(f"no run folder at {spec_folder}")
+    rows = list(bench_runs(spec_folder).items())
+    faults = os.path.join(os.path.dirname(os.path.normpath(spec_folder)), "faults")
+    if os.path.isdir(faults):
+        for fault in sorted(os.listdir(faults)):
+            fault_spec = os.path.join(faults, fault, "run", "spec")
+            if os.path.isdir(fault_spec):
+                for bench, times in bench_runs(fault_spec).items():
+                    rows.append((f"{bench}, fault {fault}", times))
+    lines = ["| Bench | Runs | Minutes, all runs | Minutes, longest run |", "| --- | --- | --- | --- |"]
+    every = []
+    for name, times in rows:
+        lines.append(f"| {name} | {len(times)} | {sum(times) / 60:.1f} | {max(times) / 60:.1f} |")
+        every += times
     if not every:
         raise FileNotFoundError(f"no finished run under {spec_folder}")
-    lines.append(f"| all benches | {len(every)} | {sum(every) / 60:.1f} | {max(every) / 60:.1f} |")
+    lines.append(f"| all runs | {len(every)} | {sum(every) / 60:.1f} | {max(every) / 60:.1f} |")
     return "\n".join(lines) + "\n"
 
 

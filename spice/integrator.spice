@@ -113,9 +113,10 @@ Xfb INP INN OUTP OUTN RST RST_B VSS integrator_feedback
 * currents. The CMFB holds the control node at this reference, so the output
 * common mode lands on Vcm at every corner. The devices keep the OTA's
 * geometry, densities and bias, and every drain but the output sits where the
-* OTA's does. XR6 is 5 % wider than 19/16 of a unit because the replica output sits at one
-* sink Vgs, 0.1 to 0.3 V below Vcm, which raises its fold node current. The
-* wider sink lowers the reference by the 4 to 5 mV that this costs.
+* OTA's does. XR6 is 5 % wider than 19/16 of a unit because the replica
+* output sits at one sink Vgs, 0.1 to 0.3 V below Vcm, which raises its fold
+* node current. The wider sink lowers the reference by the 4 to 5 mV that
+* this costs.
 XRb1 rvbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMb1
 XRb2 rvbp rvbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XMb2
 XRb3 rvbcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMb3
@@ -131,5 +132,5 @@ XR3 rfold rmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=3 ad=1.16 as=1.1
 XRk rfold rvbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XM3kn over 16
 XR4 vref rvbcp rfold VDD sky130_fd_pr__pfet_01v8_lvt w=9.4 l=0.35 ad=2.726 as=2.726 pd=19.38 ps=19.38 ; XM4n over 16
 XR5 vref rvbcn rsink VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; XM5n over 16
-XR6 rsink vref VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 20/16 of a unit, see below
+XR6 rsink vref VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 20/16 of a unit, as explained above
 .ends integrator

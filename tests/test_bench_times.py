@@ -25,7 +25,17 @@ def test_sums_and_longest_run(tmp_path):
     assert result.returncode == 0
     assert "| tone | 2 | 6.0 | 4.0 |" in result.stdout
     assert "| image | 1 | 1.5 | 1.5 |" in result.stdout
-    assert "| all benches | 3 | 7.5 | 4.0 |" in result.stdout
+    assert "| all runs | 3 | 7.5 | 4.0 |" in result.stdout
+
+
+def test_fault_reruns_are_rows_of_their_own(tmp_path):
+    make_run(tmp_path / "spec" / "tone" / "tt", 120)
+    make_run(tmp_path / "faults" / "keepers_missing" / "run" / "spec" / "startup" / "ff_cold", 300)
+    make_run(tmp_path / "faults" / "keepers_missing" / "run" / "spec" / "startup" / "tt", 60)
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "spec")], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "| startup, fault keepers_missing | 2 | 6.0 | 5.0 |" in result.stdout
+    assert "| all runs | 3 | 8.0 | 5.0 |" in result.stdout
 
 
 def test_folder_without_runs_fails(tmp_path):

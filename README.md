@@ -125,6 +125,10 @@ The transient decks and the loop sweeps use the KLU solver. The noise deck keeps
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. Each source's EMF-referred spectrum is weighted by its own steering (tap level in the Gm, part sign less tap level in a splitter unit, carrier sign at the integrator inputs) and integrated to 1 GHz, and the noise left on Cs by reset and on the pins by readout is added from .noise in those states.
 
+## Recorded runs
+
+Runs that are too long or too special for CI have make targets, were run once, and are recorded with their figures in doc/recorded_runs.rst: the tone from a supply ramp (`make tone-powerup`), the tone with the source common mode 5 mV from the Gm source node (`make tone-cm`), the image bench with a 49/51 clock (`make image-duty49`), the tap_driver bench (`make driver`, and `make driver-drawn` with the kit cells extracted from their layout), and the time-step and solver comparisons. `make crossed` runs the tone, settle, loops, startup and driver benches at the crossings of process, supply, temperature and passives in recorded/crossed.toml and writes doc/crossed_corners.rst.
+
 ## Run times
 
 Each run is one ngspice thread. The times below are the wall times of each run in the CI run that made the results table, taken from its run folders by scripts/bench_times.py. With every core busy a whole-circuit window costs about 1.4 CPU-minutes (the image bench's 16 runs of 9.5 windows took 212 minutes), against the 0.5 CPU-minute planned, and CI takes longer than the 45 minutes aimed at. The two tap drivers hold most of the circuit's transistors, so a leaner driver is the next step. Both misses stand in signoff/pending.
