@@ -301,3 +301,22 @@ Cost of a whole-circuit run
    forced by the 100 ps control and clock edges. Device bypass
    (bypass = 1) cut the evaluation by about 18 % but moved the gain by
    0.01 dB, so it is not used.
+
+Image rejection stretch goal lost
+   The CI run of f13c143 reads 39.1 dB at the worst of 16 seeds and
+   temperatures (tt, 1.62 V, -40 C, sample 2), against 46.9 dB for the
+   first circuit. The 30 dB row holds with 9 dB to spare, but the 40 dB
+   stretch goal is missed. The 500 ohm input resistors make the regulated
+   loop's input impedance a larger share of the Gm, and the loop's gain at
+   50 MHz fell to 7.45 at ss_hot, so the I/Q bandwidth mismatch of a seed
+   shows as phase error. More regulator gain for the same power is the next
+   knob.
+
+Missing keepers caught only at ff_cold
+   With the OTA keepers left out, the recycling OTA did not fall into its
+   dead state in the startup bench. It settles 5 to 10 mV further from Vcm
+   instead, which the startup row catches only at ff_cold (19.0 mV off Vcm
+   with 4.3 mV of ripple, so 2200 ns). Before the replica reference the same
+   fault was caught at ss_cold only. The catch is thin, and a bench that
+   finds the dead state itself (an operating point from zero with the reset
+   gates closed) would be stronger.

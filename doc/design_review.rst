@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the requirements alone.
-Each finding below is a case that failed in the plan, with its severity, the
-fix as built and the bench or run that covers it. A second reading of the plan
-added cases 10 and 11. Figures are from the schematic. Unless another run is
-named, they come from the CI run of commit d2f7eb1, whose table is in the
-README. Where a row is
-still open the reason is given, and the same item stands in signoff/pending.
+The plan was reviewed before any design work against the requirements alone,
+and again after the first circuit, when the noise section was rewritten and the
+landed circuit, its benches and its documents were read. Each finding below is
+a case that failed, with its severity, the fix as built and the bench or run
+that covers it. Figures are from the schematic. Unless another run is named,
+they come from the CI run of commit f13c143, whose table is in the README.
+Where a row is still open the reason is given, and the same item stands in
+signoff/pending.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +28,11 @@ still open the reason is given, and the same item stands in signoff/pending.
        seventh of it and the sum of tap magnitudes is 60/7. With Cs = 14 pF
        the gain was 11.0 dB at tt and 13.5 dB at ff_cold.
      - high
-     - Taps counted in sevenths of the current. Cs was 16 pF a side for the
-       first runs and is now 15.2 pF, which centres the gain between ss_hot
-       and ff_cold. Reset gate 356 ohm at ss_cold.
-     - tone at every corner (conversion_gain): 9.92 dB at tt, 7.55 dB at
-       ss_hot and 12.45 dB at ff_cold. settle (settling): 0.027 % at worst.
-       The model row is not built yet.
+     - Taps counted in sevenths of the current. With the 500 ohm input
+       resistors of the noise revision, Cs is 27.5 pF a side, which centres
+       the gain between ss_hot and ff_cold. Reset gate 265 ohm at ss_cold.
+     - tone at every corner (conversion_gain): 9.86 dB at tt, 7.57 dB at ss_hot and 12.24 dB at ff_cold. settle (settling):
+       0.030 % at worst. The model row is not built yet.
    * - 2
      - In walk mode the quiescent currents are not chopped, so the P and N
        splitters' share mismatch puts several percent on a level.
@@ -37,29 +40,29 @@ still open the reason is given, and the same item stands in signoff/pending.
      - Each level is half the difference of a +30 mV and a -30 mV walk
        through the same integrator, in two transients of the same sample so
        both share the mismatch draw.
-     - walk (tap_error): 0.43 to 1.21 % over eight seeds at tt and 1.62 V.
-       The eight levels of each channel are printed.
+     - walk (tap_error): 0.41 to 0.99 % over eight seeds at tt and 1.62 V. The eight
+       levels of each channel are printed.
    * - 3
      - The readout into a 1 to 1.5 pF output node leaves kT/C of about 47
        source units on the held sample.
      - high
      - Ch = 8 pF at each pin and an OTA that slews and settles 9 pF a side.
        The noise bench adds the readout term from .noise in readout.
-     - noise (noise_figure): readout term 16.2 units, noise figure 22.3 dB
-       estimated at tt, which misses 20 dB and stands as an open item.
-       settle: 0.027 % at worst. tone: 7.83 mW at tt.
+     - noise (noise_figure): readout term 16.3 units, noise figure
+       19.24 dB estimated at tt. settle: 0.030 % at worst. tone: 8.35 mW at tt.
    * - 4
      - At ss_cold a plain regulator, standard NMOS switches at Vcm and the
        ping-pong NMOS switches run out of headroom.
      - high
-     - Low-Vt regulator (Vs 0.58 V at ss_cold, over the 0.5 V budget, with the
-       units still at 0.21 V of V_DS), 24 equal low-Vt steering switches that
-       pass their current as cascodes (part drain 0.765 V at ss_cold), PMOS
-       returns steered at the integrator inputs, low-Vt transmission gates
-       for reset and readout with the PMOS well tied to one side.
-     - tone and loops at every corner, alias (36.4 dB at ss_cold, the
-       worst), image at 1.62 V and both temperature ends (46.9 dB at the
-       worst of 16 seeds and temperatures).
+     - Low-Vt regulator (Vs 0.58 V at ss_cold, over the 0.5 V budget), 24
+       equal low-Vt steering switches (w = 12 um) that pass their current as
+       cascodes, PMOS returns steered at the integrator inputs, low-Vt
+       transmission gates for reset and readout with the PMOS well tied to one
+       side. The 4-unit units keep 46 mV above V_DSAT at the -100 mV peak at
+       ss_cold (operating point of the front end).
+     - tone and loops at every corner, alias (36.7 dB at ss_hot at worst), image at
+       1.62 V and both temperature ends (39.1 dB at the worst of 16 seeds and
+       temperatures).
    * - 5
      - The first window of a run starts from an integrator that was never
        reset.
@@ -67,42 +70,54 @@ still open the reason is given, and the same item stands in signoff/pending.
      - RD and RST asserted together reset both integrators. Every bench
        starts with that window, and the first sample counted is the one
        integrated in the window after it.
-     - tone (function_typical, function): pair spread 0.024 % at tt and
-       0.115 % at worst (ss_cold).
+     - tone (function_typical, function): pair spread 0.028 % at tt and
+       0.054 % (ss_cold) at worst.
    * - 6
      - The PMOS returns sat after the sign switches, so their noise, 1/f and
        mismatch were never chopped.
      - medium
      - The returns are steered at the integrator inputs with the 4-unit
        part's sign. The noise bench weights each source by its own steering.
-     - noise: returns 17.4 source units at tt, against 14 planned.
-       tone: pair spread as above.
+     - noise: returns 6.7 source units at tt. tone: pair spread as
+       above.
    * - 7
      - Q lags I by the clock's high time, so 1 % of duty error costs
        0.031 rad of phase.
      - medium
      - The clock's 50 +/- 1 % duty cycle is stated in the port table. The
        retiming of the I and Q gates from the two clock edges comes with the
-       sequencer.
-     - Not run yet: the image bench with a 49/51 clock and the retiming are
-       open items in signoff/pending.
+       sequencer and is an open item.
+     - `make image-duty49` (recorded runs): 35.4 and 34.5 dB at seeds 1 and 2, against 56.3 and 48.6 dB with a 50 % clock, on the first circuit's front end. The 100 ps cost 1.8 degrees of phase, as predicted.
    * - 8
      - A source whose common mode differs from the Gm source nodes drives a
        common-mode current that ramps the integrator inputs.
      - medium
      - The port table requires a floating source, and every bench drives the
        input from one.
-     - Not run yet: the tone bench with the source common mode moved is an
-       open item in signoff/pending.
+     - `make tone-cm` (recorded runs): @TONECM@.
    * - 9
      - At 1 CPU-minute a window the locked rows take about 55 minutes of CI.
      - medium
-     - Print step of 1 ns so the control edges set the time step, one
-       transient for both walks, 20 points a decade in the loop sweeps.
-     - Missed: about 1.4 CPU-minutes a window with every core busy, mostly
-       in the two tap drivers, and 72 minutes of CI. Each bench's time is in
-       the README, and the miss stands in signoff/pending.
-   * - 10
+     - Print step of 1 ns so the control edges set the time step, the two
+       walks as two transients of one deck, 40 points a decade in the OTA
+       and CMFB sweeps and 20 in the regulated-loop sweeps, KLU in every
+       transient and sweep.
+     - Missed: see case 20.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+
+   * - A
      - Every whole-circuit bench drives the controls from sources, so a
        sequencer that updated the Q controls before the I edge would pass
        every row while selecting the other sideband.
@@ -111,12 +126,132 @@ still open the reason is given, and the same item stands in signoff/pending.
        corner with it driving tap_driver through d_cosim and checks the sign
        of the I/Q phase, with a short d_cosim run of each test mode.
      - Open item in signoff/pending.
-   * - 11
+   * - B
      - The OTA's stability was checked only in readout, with Ch as its load.
        In integration and reset Ch is disconnected and the margin falls.
      - high
      - The loops bench runs the differential and CMFB loops in readout,
        integration and reset and reports the worst of the three. A 3.2 pF
        capacitor across the OTA outputs holds the margin without Ch.
-     - loops: OTA 66.3 degrees at worst (ff_cold) and CMFB 84.3 degrees at
-       worst (ss_cold), each the worst of the three states.
+     - loops: OTA 67.1 degrees (ff_cold, reset) and CMFB 84.3 degrees (ss_cold, integration) at worst, each the worst of the
+       three states.
+
+Review of the noise revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+
+   * - 10
+     - A native regulator at V_GS = Vs = 0.35 V sits well above its
+       threshold, so its gm/I is about 7 per volt, and its noise or its
+       power misses.
+     - high
+     - Not built. Vs stays at the low-Vt regulator's weak-inversion V_GS.
+     - noise: regulators 9.6 units at tt (noise bench of the noise branch).
+       tone: power 8.35 mW at tt. loops at every corner.
+   * - 11
+     - The units run near 10 per volt, so strong degeneration is impossible
+       in the stack.
+     - high
+     - No degeneration. Rin 500 ohm with 120 uA a side, Cs 27.5 pF and
+       steering switches 1.5 times wider, the strongest knob of the plan.
+       Three recorded attempts are in the design notes.
+     - noise (noise_figure): 19.24 dB at tt, met. Units' headroom as in case 4.
+   * - 12
+     - Degenerated units pass a third of the regulator's gain to Vs, so the
+       Gm's phase and the I/Q bandwidth mismatch miss the image budget.
+     - medium
+     - Dropped with the degeneration. The lower Rin still cuts the regulated
+       loop's gain at 50 MHz from 9.6 to 7.4 at ss_hot, under the plan's 9,
+       which the image rows absorb.
+     - loops (gm_loop_stability): 78.2 degrees, with a loop gain at 50 MHz of 7.45 at ss_hot and 9.35 to 11.8 elsewhere at worst. image: 39.1 dB at worst.
+   * - 13
+     - A native regulator moves Vs with load-current error, so the
+       common-mode current into an integrator exceeds its 5 uA budget.
+     - medium
+     - Dropped with the native regulator. The returns and sinks both carry
+       120 uA, and their difference stays between -0.47 and +0.18 uA at the
+       four corners (operating points of the front end).
+     - `make tone-cm` (recorded runs), walk at eight seeds.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+
+   * - 14
+     - startup never compared the final common mode with Vcm, so outputs
+       stuck at a rail passed.
+     - medium
+     - A point counts as unsettled while the common mode is more than 10 mV
+       from its final value or more than 20 mV from Vcm, over a 3.2 us run.
+       Reading it showed the common mode 17 mV off Vcm at ss_cold and 25 mV
+       at fs, 1.62 V, 85 C, so the CMFB reference is now a replica of one OTA
+       half. The planted fault keepers_missing must fail this row.
+     - startup: 410 ns (ss_hot), with the common mode within 8.7 mV of Vcm at every locked corner at worst. Crossed corners (doc/crossed_corners.rst).
+       keepers_missing: caught at ff_cold only (2200 ns, where the common mode sits 19.0 mV off Vcm with 4.3 mV of ripple), a thin catch.
+   * - 15
+     - loops started the margins at 180 degrees and dropped a state with no
+       crossing, so the row passed when every state failed.
+     - medium
+     - One include finds the first unity-gain fall and gives -1000 degrees
+       when there is none. The loops bench and its test case run the same
+       lines.
+     - loops, and tests/test_loop_probe.py with a known two-pole loop and
+       three loops without a fall.
+   * - 16
+     - The integrating side's reset decode was RD and a delayed RST, so with
+       RST 300 ps ahead of RD its reset gates turned on.
+     - medium
+     - RD and RST pass a 51 kohm and 100 fF filter before they reset both
+       integrators, so the order of the two edges does not matter.
+     - `make driver` at tt and ff_cold (recorded runs): 0.55 and 0.56 mV on
+       the integrating side's reset gates with RST 300 ps ahead, against
+       1612 and 1953 mV before.
+   * - 17
+     - Samples were counted after one reset window from a helper's operating
+       point, but from discharged capacitors the CMFB needs up to 457 ns.
+     - low
+     - The README states the power-up wait (RD and RST held 600 ns after the
+       supply is up).
+     - `make tone-powerup` (recorded runs): @POWERUP@.
+   * - 18
+     - The kit's standard-cell netlists carry no junction areas.
+     - medium
+     - signoff sim keeps the kit netlists although parasitics = "c" is
+       accepted, which stands as a tool item. `make driver-drawn` reruns the
+       driver bench with every cell extracted from its layout.
+     - Recorded runs at ss_cold and ff_cold. The return gates break 26 ps
+       before they make at ss_cold there, an open item.
+   * - 19
+     - At a 1 ns step limit the samples carry 0.3 to 0.7 % of time-step
+       error, of the order of the margins.
+     - medium
+     - Every whole-circuit figure at tt was compared with a 0.2 ns step. The
+       1 ns step keeps every figure within a tenth of its margin, with image
+       rejection closest (0.094 of its margin), so the benches keep 1 ns.
+     - Recorded runs, on the leaner driver that was later dropped.
+   * - 20
+     - CI took 72 minutes and about 500 CPU-minutes against a 120-minute
+       cut-off that a 2-core machine would pass.
+     - high
+     - KLU in the transients and loop sweeps (identical figures, about half
+       the CPU). A leaner tap driver saved only 15 % and raised the tap
+       error, so it was dropped.
+     - Missed: 356 minutes summed over the 56 runs of signoff run and 51 minutes of CI on 8 cores, against 180 and 30 (README run times). Open item in signoff/pending.
