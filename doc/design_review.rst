@@ -94,7 +94,7 @@ Review of the plan
      - medium
      - The port table requires a floating source, and every bench drives the
        input from one.
-     - `make tone-cm` (recorded runs): @TONECM@.
+     - `make tone-cm` (recorded runs): 32.4 uA from a source 5 mV above Vs (about 8 uA a side, over the 5 uA budget), with the gain 0.03 dB lower and the pair spread 0.009 %.
    * - 9
      - At 1 CPU-minute a window the locked rows take about 55 minutes of CI.
      - medium
@@ -230,7 +230,7 @@ Review of the first circuit
      - low
      - The README states the power-up wait (RD and RST held 600 ns after the
        supply is up).
-     - `make tone-powerup` (recorded runs): @POWERUP@.
+     - `make tone-powerup` (recorded runs): 9.862 dB, 0.028 % and 8.35 mW at tt, equal to the plain tone within 0.001 dB.
    * - 18
      - The kit's standard-cell netlists carry no junction areas.
      - medium

@@ -1,0 +1,163 @@
+Recorded runs
+=============
+
+These runs are too long or too special for CI. Each has a make target, was
+run once, and is recorded here with its figures, failures too. Every figure
+comes from the schematic. Runs marked with a commit were made on that commit;
+the others name the circuit they ran on.
+
+Power-up
+--------
+
+`make tone-powerup` runs the tone bench from a 1 us supply ramp with no CMFB
+operating-point helper, holds RD and RST for ten windows (600 ns after the
+ramp), and then runs the usual reset window and five windows.
+
+Run at tt on commit e3e23aa, whose circuit is that of the CI run of f13c143,
+against the plain tone bench of that CI run.
+
+===============  =========  ==========  =======  ===============  ========
+Run              i_mean     q_mean      gain_db  pair_spread_pct  power_mw
+===============  =========  ==========  =======  ===============  ========
+tone (CI)        0.28435    -0.12658    9.8623   0.02839          8.3477
+tone_powerup     0.28434    -0.12654    9.8616   0.02775          8.3473
+===============  =========  ==========  =======  ===============  ========
+
+The samples after a supply ramp and 600 ns of reset agree with the helper's
+operating point to 0.001 dB, so the stated power-up wait is enough at tt. The
+startup bench's 410 ns at ss_hot is the longest settling of the locked
+corners, within the 600 ns.
+
+Source common mode
+------------------
+
+`make tone-cm` drives the centre of the 100 ohm source 5 mV above the Gm
+source node (found from an operating point of the same run), so the source no
+longer floats.
+
+Run at tt on commit e3e23aa, whose circuit is that of the CI run of f13c143.
+The operating point put Vs at 0.52395 V, so the source's centre sat at
+0.52895 V.
+
+===============  =======  ===============  ========  ===================
+Run              gain_db  pair_spread_pct  power_mw  Common-mode current
+===============  =======  ===============  ========  ===================
+tone (CI)        9.8623   0.02839          8.3477    none (floating)
+tone_cm          9.8367   0.00908          8.3595    32.4 uA
+===============  =======  ===============  ========  ===================
+
+The 32.4 uA from the centre is about 8 uA a side, over the 5 uA budget that
+the plan gives one side, so a source that is 5 mV off Vs uses more than the
+whole budget with the 500 ohm input resistors. The samples still hold the
+pair within 0.03 dB. By the plan's arithmetic, 8 uA ramps an integrator's
+input common mode by about 45 mV over a window on 27.5 pF, which its reset
+clears, so the case passes near the edge of its headroom. The floating source
+stays a requirement.
+
+Clock duty cycle
+----------------
+
+`make image-duty49` runs the image bench with a 49/51 clock, so the falling
+edge and the Q controls come 100 ps early, at tt, 1.62 V and -40 C for the
+first two seeds (the fewest that signoff sim takes).
+
+These runs were made on the first circuit's front end (1 kohm input
+resistors, commit afbce68), before the noise revision, and were not repeated
+on the present circuit.
+
+=====  ==================  ===================
+Seed   50 % clock (dB)     49/51 clock (dB)
+=====  ==================  ===================
+1      56.25               35.44
+2      48.57               34.48
+=====  ==================  ===================
+
+The phase error moved from -0.13 and -0.32 degrees to -1.93 and -2.14
+degrees, so 100 ps of duty error cost about 1.8 degrees, which matches the
+0.031 rad of the plan. The row's 30 dB still holds at both seeds, but the
+40 dB stretch goal does not, which is why the clock's duty cycle is a
+stated requirement.
+
+Tap driver
+----------
+
+`make driver` runs one tap_driver with its real loads (steer, the front end
+and the readout and reset gate loads) through the normal tap sequence, with
+RST 300 ps ahead of RD at one window edge and 300 ps behind at the next. It
+prints the make-before-break overlap of every part and return gate (worst as
+overlap_ps and return_overlap_ps), the lowest part-drain voltage against its
+settled value (dip_mv), the largest excursion of the integrating side's reset
+gates (glitch_lead_mv, glitch_lag_mv) and the time from the idle side's
+readout PMOS gate passing mid-rail to its reset gate doing so (idle_gap).
+`make driver-drawn` reruns the same deck with every kit cell as signoff
+extract writes it from the cell's layout, because signoff sim keeps the
+kit's netlists.
+
+These runs were made on commit d5b07b5, whose driver bench circuit (bias,
+gm_splitter, steer, tap_driver and the readout loads) is that of the CI run of
+f13c143. Overlaps and gaps are in ps, the dip and glitches in mV.
+
+=================  =======  ======  =====  ============  ============
+Run                Overlap  Return  Dip    Glitch        Idle gap
+                                           lead / lag    lead / lag
+=================  =======  ======  =====  ============  ============
+tt                 10.3     38.4    97.2   0.55 / 0.49   393 / 392
+ff_cold            0.9      52.0    103.7  0.56 / 0.49   269 / 269
+ss_cold            22.6     4.0     80.1   0.30 / 0.26   743 / 741
+ff_cold, drawn     19.2     49.4    89.0   0.37 / 0.37   313 / 312
+ss_cold, drawn     86.0     -26.1   69.6   0.23 / 0.26   843 / 836
+=================  =======  ======  =====  ============  ============
+
+Every part gate makes before it breaks at every corner run. With the cells
+as drawn, the PMOS return gates break 26 ps before they make at ss_cold,
+which is an open item.
+
+The driver before the reset filter read 1612 mV (tt) and 1953 mV (ff_cold)
+on the integrating side's reset gates with RST 300 ps ahead, and its idle
+side turned reset on 935 ps before its readout was off.
+
+Time step
+---------
+
+Each whole-circuit figure at tt was compared between the benches' 1 ns step
+limit and a 0.2 ns one. These runs used the leaner tap driver that was later
+dropped (design notes) and the first circuit's front end, at seed 1 where a
+row has seeds. The share is the change divided by the figure's margin at
+0.2 ns.
+
+=================  ========  ========  =======  =====
+Figure             0.2 ns    1 ns      Margin   Share
+=================  ========  ========  =======  =====
+gain_db            9.7767    9.7468    2.777    0.011
+pair_spread_pct    0.1178    0.1109    0.882    0.008
+power_mw           7.8345    7.8345    1.165    0.000
+irr_db             53.83     51.60     23.83    0.094
+rejection_db       36.53     36.70     11.53    0.015
+tap_error_pct      2.274     2.242     -0.274   n/a
+error_pct          0.02595   0.02752   0.0741   0.021
+=================  ========  ========  =======  =====
+
+The 1 ns step holds every figure within a tenth of its margin except the tap
+error, which that driver missed at both steps (it moved by 0.03 points). A
+2 ns step was not run, because image rejection already uses 94 % of its tenth.
+
+Solver and cost
+---------------
+
+- KLU against the default solver, tone at tt: every printed figure equal to
+  10 digits and 1.92 times less CPU (first circuit). The loops bench at tt:
+  the same margins and 120 s against 229 s (two runs in turn on this
+  machine).
+- ngspice's own accounting of the tone deck at tt (first circuit, KLU): 253 s,
+  of which 50 s expanding and parsing the netlist, 161 s evaluating devices
+  and 30 s in the solver, over 5781 time points and 26205 iterations. With
+  bypass = 1 the evaluation took 132 s, but the gain moved from 9.9205 to
+  9.9309 dB, so bypass is not used.
+- The leaner tap driver (276 transistors against 382) took 223 s against
+  263 s for the tone at tt, both runs at once.
+
+Crossed corners
+---------------
+
+The crossings of process, supply, temperature and passives are recorded in
+doc/crossed_corners.rst, made by `make crossed`.
