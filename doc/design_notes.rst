@@ -320,3 +320,16 @@ Missing keepers caught only at ff_cold
    fault was caught at ss_cold only. The catch is thin, and a bench that
    finds the dead state itself (an operating point from zero with the reset
    gates closed) would be stronger.
+
+Make before break lost at crossed corners
+   The crossed-corner runs (doc/crossed_corners.rst) meet every locked row
+   at every crossing, but the driver bench shows the part gates breaking
+   2.3 to 5.3 ps before they make at sf, 1.62 V, -40 C and at ff and sf,
+   1.62 V, 85 C, with a part-drain dip of up to 132 mV, and the return gates
+   breaking 11 to 22 ps early at sf, 1.62 V, -40 C and fs, 1.62 V, 85 C.
+   The wider steering switches load the a22o_2 part gates, and the o22a_2
+   return gates are slow at the cold end. The dips are too short to move the
+   tone or settle figures there, so the item is open rather than mended.
+   Stronger gates double the cells' transistors, which the cost of sign-off
+   can not take now, and a skew between the early and late tap copies is the
+   cheaper next step.
