@@ -83,7 +83,7 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
 | TAPQ[2:0], SELQ, RDQ, RSTQ | in | Q controls, the same sequence half a clock later |
 | VDD, VDDD, VSS | supply | 1.62 to 1.98 V. VDDD feeds tap_driver only |
 
-A tap code c gives the level (2c - 7)/8. SEL = 1 steers the channel's current into integrator A. The idle integrator reads out while RD is asserted and resets while RST is asserted. RD and RST asserted together for more than about 5 ns reset both integrators, which is how every run starts. Shorter overlaps, such as the skew between RD falling and RST rising at clock 8, are filtered out, so the order of those two edges does not matter.
+A tap code c gives the level (2c - 7)/8. SEL = 1 steers the channel's current into integrator A. The idle integrator reads out while RD is asserted and resets while RST is asserted. RD and RST asserted together for more than about 3 ns reset both integrators, which is how every run starts. Shorter overlaps, such as the skew between RD falling and RST rising at clock 8, are filtered out, so the order of those two edges does not matter.
 
 After power-up, the switched-capacitor CMFB needs up to about 460 ns (startup bench, worst locked corner) to bring the output common mode to Vcm from discharged capacitors. Keep RD and RST asserted for at least 600 ns after the supply has reached its final value, then run the usual reset window before the first sample is counted.
 
