@@ -12,7 +12,7 @@ KIT_CELL = re.compile(r"^\.subckt (sky130_fd_sc_hd__\w+)\b.*?^\.ends\b[^\n]*\n",
 
 
 def swap(text, extracted):
-    """Cell library text with every sky130_fd_sc_hd subcircuit replaced, and the names replaced."""
+    """Cell library text with every sky130_fd_sc_hd subcircuit replaced, and the names of those cells."""
     names = []
 
     def replace(match):

@@ -8,25 +8,31 @@ import pytest
 from conftest import CASES
 
 DECK = os.path.join(CASES, "loop_probe_known.sp")
+MARGIN_DECK = os.path.join(CASES, "loop_margin_known.sp")
 
 
-def figures(text):
+def run_deck(deck, pattern):
+    """Figures that an ngspice deck echoes as 'name = value', for names matching pattern."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, timeout=120)
     found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(loop_probe_\w+)\s*=\s*(\S+)\s*$", line)
+    for line in result.stdout.splitlines():
+        match = re.match(rf"^\s*({pattern})\s*=\s*(\S+)\s*$", line)
         if match:
             found[match.group(1)] = float(match.group(2))
+    assert found, result.stdout + result.stderr
     return found
 
 
 @pytest.fixture(scope="module")
 def probe():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    result = subprocess.run(["ngspice", "-b", DECK], capture_output=True, text=True, timeout=120)
-    found = figures(result.stdout)
-    assert found, result.stdout + result.stderr
-    return found
+    return run_deck(DECK, r"loop_probe_\w+")
+
+
+@pytest.fixture(scope="module")
+def margins():
+    return run_deck(MARGIN_DECK, r"\w+_(?:deg|mhz)")
 
 
 def test_probe_reads_a_known_loop(probe):
@@ -34,28 +40,6 @@ def test_probe_reads_a_known_loop(probe):
     assert probe["loop_probe_dc_error_pct"] < 1
     assert probe["loop_probe_100m_error_pct"] < 1
     assert probe["loop_probe_100m_phase_error_deg"] < 1
-
-
-MARGIN_DECK = os.path.join(CASES, "loop_margin_known.sp")
-
-
-def margin_figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+_(?:deg|mhz))\s*=\s*(\S+)\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-@pytest.fixture(scope="module")
-def margins():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    result = subprocess.run(["ngspice", "-b", MARGIN_DECK], capture_output=True, text=True, timeout=120)
-    found = margin_figures(result.stdout)
-    assert found, result.stdout + result.stderr
-    return found
 
 
 def test_margin_of_a_two_pole_loop(margins):
