@@ -59,34 +59,71 @@ Xhelp cmc intia bp bn vcm cmfb_op_helper
 * and two sides so a probe sits between the regulator output and the units'
 * gates. Code 7 steers every part into integrator A, and RD with RST holds
 * both integrators in reset, so every Gm works into a closed integrator.
-.subckt channel_probed INP INN TAP2 TAP1 TAP0 SEL RD RST CLK OUTP OUTN VCM RETP RETN IBGM IBA IBB
+* The two channels share the IF input, and each loop sees the other channel
+* there: with the Q channel left out, the I channel's loop gain at 50 MHz
+* read 11.9 against 9.5 (tt), so both stay in.
+*
+* GATE LEVELS
+* The switch gates sit at the static levels that tap_driver gives in this
+* state (TAP = 111, SEL, RD and RST high, CLK high), as DC sources at the
+* rails, as the OTA part above has them. With the two drivers in place the
+* same deck read the same OTA and CMFB margins and a regulated-loop margin
+* 0.009 degrees away (tt), and cost 3.7 times the CPU, since the drivers
+* hold two thirds of the transistors and each .ac point loads them all.
+.subckt channel_probed INP INN OUTP OUTN VCM RETP RETN IBGM IBA IBB
 + REGP GATEP REGN GATEN VDD VSS
 Xgmbias IBGM pbias VDD VSS gm_bias
 Xsidep INP d4p d2p d1p REGP GATEP IBGM pbias VDD VSS gm_side
 Xsiden INN d4n d2n d1n REGN GATEN IBGM pbias VDD VSS gm_side
 Xsteer d4p d2p d1p d4n d2n d1n RETP RETN ap an bp bn
 + s4a c4a s2a c2a s1a c1a s4b c4b s2b c2b s1b c1b rsa_b rca_b rsb_b rcb_b VDD VSS steer
-Xdriver TAP2 TAP1 TAP0 SEL RD RST CLK
-+ s4a c4a s2a c2a s1a c1a s4b c4b s2b c2b s1b c1b rsa_b rca_b rsb_b rcb_b
-+ rda rda_b rdb rdb_b rsta rsta_b rstb rstb_b ph1 ph1_b ph2 ph2_b VDD VSS tap_driver
 Xinta ap an aoutp aoutn rsta rsta_b ph1 ph1_b ph2 ph2_b VCM IBA VDD VSS integrator
 Xintb bp bn boutp boutn rstb rstb_b ph1 ph1_b ph2 ph2_b VCM IBB VDD VSS integrator
 Xread aoutp aoutn boutp boutn rda rda_b rdb rdb_b OUTP OUTN VDD VSS readout
 Xhelpa xinta.cmc xinta.vref aoutp aoutn VCM cmfb_op_helper
 Xhelpb xintb.cmc xintb.vref boutp boutn VCM cmfb_op_helper
+* parts 4, 2 and 1 straight into integrator A, every other part switch off
+Vs4a s4a VSS {vdd}
+Vs2a s2a VSS {vdd}
+Vs1a s1a VSS {vdd}
+Vc4a c4a VSS 0
+Vc2a c2a VSS 0
+Vc1a c1a VSS 0
+Vs4b s4b VSS 0
+Vs2b s2b VSS 0
+Vs1b s1b VSS 0
+Vc4b c4b VSS 0
+Vc2b c2b VSS 0
+Vc1b c1b VSS 0
+* return switches, active low: the straight return into integrator A on, the other three off
+Vrsa rsa_b VSS 0
+Vrca rca_b VSS {vdd}
+Vrsb rsb_b VSS {vdd}
+Vrcb rcb_b VSS {vdd}
+* readout of A off and of B on, both integrators in reset
+Vrda rda VSS 0
+Vrdab rda_b VSS {vdd}
+Vrdb rdb VSS {vdd}
+Vrdbb rdb_b VSS 0
+Vrsta rsta VSS {vdd}
+Vrstab rsta_b VSS 0
+Vrstb rstb VSS {vdd}
+Vrstbb rstb_b VSS 0
+* CMFB in PH1, as CLK high leaves it
+Vph1 ph1 VSS {vdd}
+Vph1b ph1_b VSS 0
+Vph2 ph2 VSS 0
+Vph2b ph2_b VSS {vdd}
 .ends channel_probed
 
 * The helpers give each CMFB control node its operating point, as in the
 * whole-circuit harness.
-Vhigh high_src 0 {vdd}
-Rhigh high_src high 50
-Rclk high_src clkin 50
 Vsrc srcp srcn DC 0
 Rsrcp srcp ifp 50
 Rsrcn srcn ifn 50
-Xi ifp ifn high high high high high high clkin outip outin gm_vcm gm_retip gm_retin gm_gmi gm_intia gm_intib
+Xi ifp ifn outip outin gm_vcm gm_retip gm_retin gm_gmi gm_intia gm_intib
 + regip gateip regin gatein vdd 0 channel_probed
-Xq ifp ifn high high high high high high clkin outqp outqn gm_vcm gm_retqp gm_retqn gm_gmq gm_intqa gm_intqb
+Xq ifp ifn outqp outqn gm_vcm gm_retqp gm_retqn gm_gmq gm_intqa gm_intqb
 + regqp gateqp regqn gateqn vdd 0 channel_probed
 Cloadip outip 0 1p
 Cloadin outin 0 1p

@@ -40,7 +40,9 @@ Rtap0 low_src tap0 50
 
 .control
 set num_threads=1
-tran 0.2n 3.2u
+* A 1 ns step limit: against a 0.1 ns reference, the final common mode moved
+* 0.1 mV at tt and 1.5 mV at ff_cold, where a 0.2 ns limit moved it 4 mV.
+tran 1n 3.2u
 
 * SETTLING OF THE OUTPUT COMMON MODE
 * A point is out while the common mode is more than 10 mV from its final value

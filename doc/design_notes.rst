@@ -319,7 +319,8 @@ Missing keepers caught only at ff_cold
    with 4.3 mV of ripple, so 2200 ns). Before the replica reference the same
    fault was caught at ss_cold only. The catch is thin, and a bench that
    finds the dead state itself (an operating point from zero with the reset
-   gates closed) would be stronger.
+   gates closed) would be stronger. The entry "Missing keepers caught by a
+   step artefact" below shows that this catch came from the 0.2 ns step.
 
 Make before break lost at crossed corners
    The crossed-corner runs (doc/crossed_corners.rst) meet every locked row
@@ -333,3 +334,77 @@ Make before break lost at crossed corners
    Stronger gates double the cells' transistors, which the cost of sign-off
    can not take now, and a skew between the early and late tap copies is the
    cheaper next step.
+
+Cost of sign-off, second round
+   The runs of the CI run of f13c143 sum to 356 minutes against 180. The
+   attempts below were run on one machine, each against its own base run
+   started at the same time, at tt unless named; each figure is from the
+   schematic.
+
+   - LTE tolerance (trtol = 14 against 7): 13 % less CPU on the image deck
+     of the worst seed (tt, 1.62 V, -40 C, sample 2), but its image
+     rejection read 43.1 dB against 39.1 dB at the bench's settings and
+     38.7 dB with a five times finer step, because the phase error (-0.76
+     against -1.26 and -1.32 degrees) follows how the edges are resolved.
+     Not used. A looser reltol gives the same time points and was dropped
+     with it.
+   - Larger step limit in the walk (3 ns and 5 ns against 1 ns): 13564
+     time points against 14103 and no less CPU, since the edges set the
+     step. Not used.
+   - More Newton iterations before a step is cut (itl4 = 30): the same
+     time points and figures to ten digits, so no step was being cut for
+     convergence. Not used.
+   - Control waveforms from behavioural sources, which set no breakpoints:
+     898 time points over 890 ns, so every edge of the driver fell on the
+     1 ns grid. Not used.
+   - loops: the two tap drivers only hold static levels there, and each .ac
+     point loaded their 780 transistors. The switch gates now sit at those
+     levels as DC sources at the rails, as the OTA part of the deck had them:
+     the same OTA and CMFB margins, a regulated-loop margin 0.009 degrees
+     away and 3.7 times less CPU (91 s against 25 s). Kept. Dropping the Q
+     channel instead was not kept: the channels share the IF input, and the
+     I channel's loop gain at 50 MHz read 11.9 without it against 9.5.
+   - startup: a 1 ns step limit against 0.2 ns, 30 % less CPU. Against a
+     0.1 ns reference the final common mode moved 0.1 mV at tt and 1.5 mV at
+     ff_cold, where the 0.2 ns step was 4 mV off (-8.6 mV against -4.6 mV).
+     Kept.
+   - Planted faults: the long input resistor now fails the noise row, which
+     runs at tt alone (23.1 dB against 20 dB), instead of rerunning the tone
+     bench at four corners. Kept.
+
+   What is left is the whole-circuit benches, whose runs the locked rows
+   fix: image 16, walk 8 with two transients each, alias 3 with four, tone
+   4. Together they took 264 of the 356 minutes. The two tap drivers, run
+   alone from the tone bench's control waveforms with their outputs
+   unloaded, take 67 s of the tone deck's 128 s (tt, one run on a quiet
+   machine), and they hold 780 of its 1151 transistors. For the sum to
+   reach 180 minutes with the block benches and faults near 50 minutes, the
+   whole-circuit runs would need to cost about half of what they do now. A
+   driver that cost nothing would leave between about 30 % (in proportion
+   to the transistors, at the same time points) and 50 % (the tone deck
+   less the drivers' own run), so only a driver close to free would reach
+   it, while the driver carries the make-before-break that the tap error
+   and the part drains rest on. The budget
+   therefore needs fewer whole-circuit runs in the locked rows, or a faster
+   simulator; no bench, step or solver setting found here reaches it
+   without moving a figure.
+
+Missing keepers caught by a step artefact
+   The startup bench's step came under review with its cost. At ff_cold,
+   with the OTA keepers left out, the final common mode sat -19.0 mV from
+   Vcm with a 0.2 ns step limit, which with 4.3 mV of ripple crossed the
+   20 mV bound and gave 2200 ns, but -14.6 mV with 0.05 ns, -9.9 mV with
+   0.1 ns, -11.9 mV with 0.5 ns and -11.4 mV with 1 ns, all of which pass.
+   Without the keepers the common mode moves by several millivolts with
+   the step, so none of these is a converged figure. The healthy circuit
+   moves the same way (-8.6 mV at 0.2 ns, -4.6 mV at 0.1 ns, -6.1 mV at
+   1 ns). The catch came from the step, not from the circuit: without the
+   keepers the OTA still starts in the startup bench, and settles about
+   5 mV further from Vcm. keepers_missing stays as a listed miss. The loops
+   bench does not catch it either, because its operating-point helper puts
+   the common mode where the CMFB holds it (margins within 0.2 degrees).
+   A new circuit fault, ota_compensation_missing, leaves out the 3.2 pF
+   across the OTA's outputs, and the integrator_stability row catches it:
+   the OTA's margin falls to 34.5 degrees in integration at tt (41.6 with
+   the capacitor drawn 12 um square).
+

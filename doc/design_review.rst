@@ -205,7 +205,7 @@ Review of the first circuit
        at fs, 1.62 V, 85 C, so the CMFB reference is now a replica of one OTA
        half. The planted fault keepers_missing must fail this row.
      - startup: 410 ns (ss_hot), with the common mode within 8.7 mV of Vcm at every locked corner at worst. Crossed corners (doc/crossed_corners.rst).
-       keepers_missing: caught at ff_cold only (2200 ns, where the common mode sits 19.0 mV off Vcm with 4.3 mV of ripple), a thin catch.
+       keepers_missing: not caught. The CI run of f13c143 caught it at ff_cold only (2200 ns, 19.0 mV off Vcm with 4.3 mV of ripple), but that came from the 0.2 ns step: with 0.05, 0.1, 0.5 and 1 ns it sits 9.9 to 14.6 mV off and passes (design notes). It is a listed miss, and ota_compensation_missing, caught by integrator_stability, is the circuit fault that a short bench catches.
    * - 15
      - loops started the margins at 180 degrees and dropped a state with no
        crossing, so the row passed when every state failed.

@@ -116,10 +116,12 @@ Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngsp
 | walk | benches/walk.sp | Whole circuit in walk mode at +30 mV and -30 mV DC, levels by scripts/walk_levels.py | tap_error_pct and the eight levels of each channel |
 | settle | benches/settle.sp | Whole circuit, windows alternating code 7 and code 0 under 30 mV DC | error_pct at 40 ns against 79 ns into readout |
 | noise | benches/noise.sp | .noise of a channel at codes 7, 4 and 5 and in reset and readout, weighted by scripts/noise_weight.py | nf_db (an estimate) |
-| loops | benches/loops.sp | Middlebrook probes on the four regulated loops of the whole circuit, and on the OTA's differential and CMFB loops in readout, integration and reset | gm_pm_deg, ota_pm_deg, cmfb_pm_deg (worst) |
+| loops | benches/loops.sp | Middlebrook probes on the four regulated loops of both channels, with the switch gates held at the tap driver's static levels by DC sources, and on the OTA's differential and CMFB loops in readout, integration and reset | gm_pm_deg, ota_pm_deg, cmfb_pm_deg (worst) |
 | startup | benches/startup.sp | Integrator with bias and driver, 1 us supply ramp from discharged capacitors | settle_ns, the last time the output common mode is more than 10 mV from its final value or more than 20 mV from Vcm |
 
 The switched-capacitor CMFB has no DC path, so the harness gives each CMFB control node its operating point through a 1 Gohm servo, which carries picoamperes in the transient. Power-up from discharged capacitors is the startup bench's job, and benches/tone_powerup.sp runs the tone from a supply ramp with no servo.
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, check that the rows catch a designer's slip: the input resistor drawn twice too long (the noise figure rises to 23.1 dB), the integrator OTA's compensation capacitor left out (its margin falls to 34 to 40 degrees), and two that the rows do not catch and that stand in signoff/pending as listed misses: the regulated loop's compensation capacitor left out (the loop keeps its 45 degrees) and the OTA keepers left out (the integrator still starts, about 10 mV further from Vcm).
 
 The transient decks and the loop sweeps use the KLU solver. The noise deck keeps the default solver, because .noise needs it.
 
