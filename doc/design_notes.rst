@@ -372,22 +372,30 @@ Cost of sign-off, second round
      runs at tt alone (23.1 dB against 20 dB), instead of rerunning the tone
      bench at four corners. Kept.
 
-   What is left is the whole-circuit benches, whose runs the locked rows
-   fix: image 16, walk 8 with two transients each, alias 3 with four, tone
-   4. Together they took 264 of the 356 minutes. The two tap drivers, run
+   The CI run of 6fc781b, with these changes, sums to 170.8 minutes and
+   took 23 minutes on 8 cores (README run times), under both bars. Most of
+   the fall is the machine: the benches that did not change (image, walk,
+   alias, tone, settle, noise) ran 1.5 to 2.2 times faster than in the CI
+   run of f13c143. Scaled to this run, the changes above saved about 33
+   minutes, without which the sum would have been near 204 minutes.
+
+   The margin is 5 %, and the whole-circuit benches, whose runs the locked
+   rows fix (image 16, walk 8 with two transients each, alias 3 with four,
+   tone 4), take 152 of the 171 minutes. On a machine as slow as the one
+   of f13c143 the sum would be near 300 minutes. The two tap drivers, run
    alone from the tone bench's control waveforms with their outputs
    unloaded, take 67 s of the tone deck's 128 s (tt, one run on a quiet
-   machine), and they hold 780 of its 1151 transistors. For the sum to
-   reach 180 minutes with the block benches and faults near 50 minutes, the
-   whole-circuit runs would need to cost about half of what they do now. A
-   driver that cost nothing would leave between about 30 % (in proportion
-   to the transistors, at the same time points) and 50 % (the tone deck
-   less the drivers' own run), so only a driver close to free would reach
-   it, while the driver carries the make-before-break that the tap error
-   and the part drains rest on. The budget
-   therefore needs fewer whole-circuit runs in the locked rows, or a faster
-   simulator; no bench, step or solver setting found here reaches it
-   without moving a figure.
+   machine), and they hold 780 of its 1151 transistors. For such a machine
+   to stay under 180 minutes, with the block benches and faults near 35
+   minutes there, the whole-circuit runs would need to cost about 55 % of
+   what they do now. A driver that cost nothing would leave between about
+   30 % (in proportion to the transistors, at the same time points) and
+   50 % (the tone deck less the drivers' own run), so the drivers would
+   have to cost a third of what they do now or less, while they carry the
+   make-before-break that the tap error and the part drains rest on. No bench, step or solver
+   setting tried here reaches it without moving a figure, so the margin
+   rests on the machine, and the sequencer's co-simulation, the model and
+   the drawn core will add runs to it.
 
 Missing keepers caught by a step artefact
    The startup bench's step came under review with its cost. At ff_cold,

@@ -6,7 +6,9 @@ and again after the first circuit, when the noise section was rewritten and the
 landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Figures are from the schematic. Unless another run is named,
-they come from the CI run of commit f13c143, whose table is in the README.
+they come from the CI run of commit 6fc781b, whose table is in the README
+(its whole-circuit figures equal those of the CI run of f13c143, on the same
+circuit and decks).
 Where a row is still open the reason is given, and the same item stands in
 signoff/pending.
 
@@ -204,7 +206,7 @@ Review of the first circuit
        Reading it showed the common mode 17 mV off Vcm at ss_cold and 25 mV
        at fs, 1.62 V, 85 C, so the CMFB reference is now a replica of one OTA
        half. The planted fault keepers_missing must fail this row.
-     - startup: 410 ns (ss_hot), with the common mode within 8.7 mV of Vcm at every locked corner at worst. Crossed corners (doc/crossed_corners.rst).
+     - startup: 400 ns (ss_hot), with the common mode within 6.2 mV of Vcm at every locked corner (1 ns step; 410 ns and 8.7 mV with the 0.2 ns step of f13c143). Crossed corners (doc/crossed_corners.rst).
        keepers_missing: not caught. The CI run of f13c143 caught it at ff_cold only (2200 ns, 19.0 mV off Vcm with 4.3 mV of ripple), but that came from the 0.2 ns step: with 0.05, 0.1, 0.5 and 1 ns it sits 9.9 to 14.6 mV off and passes (design notes). It is a listed miss, and ota_compensation_missing, caught by integrator_stability, is the circuit fault that a short bench catches.
    * - 15
      - loops started the margins at 180 degrees and dropped a state with no
@@ -253,5 +255,9 @@ Review of the first circuit
      - high
      - KLU in the transients and loop sweeps (identical figures, about half
        the CPU). A leaner tap driver saved only 15 % and raised the tap
-       error, so it was dropped.
-     - Missed: 356 minutes summed over the 56 runs of signoff run and 51 minutes of CI on 8 cores, against 180 and 30 (README run times). Open item in signoff/pending.
+       error, so it was dropped. The loop sweeps hold the switch gates at
+       the driver's static levels (3.7 times less CPU, margins within 0.01
+       degrees), startup takes a 1 ns step (30 % less, closer to a 0.1 ns
+       reference than 0.2 ns) and the long-resistor fault fails the noise
+       row, which runs once.
+     - Met in the CI run of 6fc781b: 170.8 minutes summed over its 57 runs and 23 minutes on 8 cores, against 180 and 30 (README run times), after the loop sweeps took the switch gates at the driver's static levels, startup a 1 ns step and the long-resistor fault the noise row. The CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).

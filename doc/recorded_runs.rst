@@ -25,8 +25,9 @@ tone_powerup     0.28434    -0.12654    9.8616   0.02775          8.3473
 
 The samples after a supply ramp and 600 ns of reset agree with the helper's
 operating point to 0.001 dB, so the stated power-up wait is enough at tt. The
-startup bench's 410 ns at ss_hot is the longest settling of the locked
-corners, within the 600 ns.
+startup bench's 410 ns at ss_hot (CI run of f13c143; 400 ns with the 1 ns
+step of the CI run of 6fc781b) is the longest settling of the locked corners,
+within the 600 ns.
 
 Source common mode
 ------------------
