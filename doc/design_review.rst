@@ -248,7 +248,7 @@ Review of the first circuit
      - Every whole-circuit figure at tt was compared with a 0.2 ns step. The
        1 ns step keeps every figure within a tenth of its margin, with image
        rejection closest (0.094 of its margin), so the benches keep 1 ns.
-     - Recorded runs, on the leaner driver that was later dropped.
+     - Recorded runs: first on the leaner driver that was later dropped, then on the circuit of the CI run of 6fc781b, where every figure stays within a tenth of its margin (image rejection closest, 0.040 of it).
    * - 20
      - CI took 72 minutes and about 500 CPU-minutes against a 120-minute
        cut-off that a 2-core machine would pass.

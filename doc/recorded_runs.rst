@@ -142,6 +142,31 @@ The 1 ns step holds every figure within a tenth of its margin except the tap
 error, which that driver missed at both steps (it moved by 0.03 points). A
 2 ns step was not run, because image rejection already uses 94 % of its tenth.
 
+The same comparison was run again on the circuit of the CI run of 6fc781b,
+each deck as signoff sim wrote it and rerun with ngspice with only the step
+limit changed: tone, alias and settle at tt, image at its worst seed (tt,
+1.62 V, -40 C, sample 2) and walk at tt, 1.62 V, seed 1.
+
+=================  ========  ========  =======  =====
+Figure             0.2 ns    1 ns      Margin   Share
+=================  ========  ========  =======  =====
+gain_db            9.8982    9.8623    2.898    0.012
+pair_spread_pct    0.02255   0.02839   0.977    0.006
+power_mw           8.3477    8.3477    0.652    0.000
+irr_db             38.71     39.06     8.71     0.040
+rejection_db       37.20     37.34     12.20    0.012
+tap_error_pct      0.6701    0.6691    1.330    0.001
+error_pct          0.02898   0.03047   0.0710   0.021
+=================  ========  ========  =======  =====
+
+The 1 ns step keeps every figure within a tenth of its margin. A 0.2 ns step
+cost 1.3 to 1.4 times the CPU of the tone and walk decks, since the control
+edges set most time points. A looser truncation-error tolerance (trtol = 14)
+moved the image figure of that seed to 43.1 dB, and a 3 ns or 5 ns step
+limit in the walk (2 ns in the tone) left the time points almost as they
+were, so neither is used
+(design notes, Cost of sign-off, second round).
+
 Solver and cost
 ---------------
 
