@@ -1,4 +1,8 @@
 CONFIG := signoff/gemtap.toml
+CORE_CONFIG := signoff/gemtap_core.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -10,7 +14,7 @@ CROSSINGS ?= ss_cold_rclow ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow sf_cold sf_h
 RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
-.PHONY: all check test signoff pending stimulus cases table clean crossed \
+.PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
 	tone-powerup tone-cm image-duty49 driver driver-drawn $(BENCHES)
 
 all: tone
@@ -19,6 +23,25 @@ all: tone
 # The tone bench at one corner prints the I/Q pair, the gain and the power.
 tone image alias walk settle noise loops startup:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
+
+# LAYOUT
+# Magic draws the core from the kit's device cells. Its input is closed, so a
+# Tcl error ends the run instead of waiting at the prompt, and the old GDS is
+# removed first so that it can't stand in for a failed build.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/gm_splitter.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_splitter.tcl < /dev/null > build/layout/gm_splitter.log 2>&1
+	@test -s build/layout/gm_splitter.gds || { cat build/layout/gm_splitter.log; echo "layout: no GDS written"; exit 1; }
+	@grep "bounding box" build/layout/gm_splitter.log
+
+# The plot in doc/ is made from the built GDS by scripts/layout_png.py.
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/gm_splitter.gds doc/layout.png --width 480 --height 1100
+
+# The core's own bench at one corner, on the extracted core.
+split: layout
+	signoff sim $(CORE_CONFIG) split --corner $(CORNER) --out build/sim/split
 
 # RECORDED CASES
 # Run once and recorded, outside CI. The image case runs the first two seeds,
@@ -62,7 +85,8 @@ check: test pending signoff
 test: cases
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -83,7 +107,8 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 table:
-	$(PYTHON) scripts/results_table.py build/signoff/gemtap/spec/table.md README.md --runs build/signoff/gemtap/spec --ci-log build/ci.log
+	$(PYTHON) scripts/results_table.py build/signoff/gemtap/spec/table.md README.md \
+		--runs build/signoff/gemtap/spec build/signoff/gemtap_core/spec --ci-log build/ci.log
 
 clean:
 	rm -rf build

@@ -55,9 +55,9 @@ Rdcn bp inn 1G
 Xhelp cmc intia bp bn vcm cmfb_op_helper
 
 * REGULATED LOOPS
-* Both channels as in gemtap, with each gm_splitter taken apart into its bias
-* and two sides so a probe sits between the regulator output and the units'
-* gates. Code 7 steers every part into integrator A, and RD with RST holds
+* Both channels as in gemtap, each with the copy of gm_splitter that
+* scripts/loops_probed.py cuts open, so a probe sits between the regulator
+* output (the regulator and load drains) and the units' gates. Code 7 steers every part into integrator A, and RD with RST holds
 * both integrators in reset, so every Gm works into a closed integrator.
 * The two channels share the IF input, and each loop sees the other channel
 * there: with the Q channel left out, the I channel's loop gain at 50 MHz
@@ -72,9 +72,7 @@ Xhelp cmc intia bp bn vcm cmfb_op_helper
 * hold two thirds of the transistors and each .ac point loads them all.
 .subckt channel_probed INP INN OUTP OUTN VCM RETP RETN IBGM IBA IBB
 + REGP GATEP REGN GATEN VDD VSS
-Xgmbias IBGM pbias VDD VSS gm_bias
-Xsidep INP d4p d2p d1p REGP GATEP IBGM pbias VDD VSS gm_side
-Xsiden INN d4n d2n d1n REGN GATEN IBGM pbias VDD VSS gm_side
+Xgm INP INN d4p d2p d1p d4n d2n d1n IBGM VDD VSS GATEP GATEN REGP REGN gm_splitter_probed
 Xsteer d4p d2p d1p d4n d2n d1n RETP RETN ap an bp bn
 + s4a c4a s2a c2a s1a c1a s4b c4b s2b c2b s1b c1b rsa_b rca_b rsb_b rcb_b VDD VSS steer
 Xinta ap an aoutp aoutn rsta rsta_b ph1 ph1_b ph2 ph2_b VCM IBA VDD VSS integrator
@@ -129,11 +127,6 @@ Cloadip outip 0 1p
 Cloadin outin 0 1p
 Cloadqp outqp 0 1p
 Cloadqn outqn 0 1p
-
-* signoff supplies a cell's file only to a deck that instantiates the cell.
-* This unpowered gm_splitter, with every pin at VSS, brings in gm_side and
-* gm_bias and takes no part in the loops.
-Xparts 0 0 0 0 0 0 0 0 0 0 0 gm_splitter
 
 vprobeip gateip regip DC 0 AC 0
 iprobeip 0 gateip DC 0 AC 0

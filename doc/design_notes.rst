@@ -416,3 +416,49 @@ Missing keepers caught by a step artefact
    the OTA's margin falls to 34.5 degrees in integration at tt (41.6 with
    the capacitor drawn 12 um square).
 
+
+Drawing the core
+----------------
+
+These entries come from drawing gm_splitter (doc/layout.rst). Each failure
+is a report of `signoff run signoff/gemtap_core.toml` on an earlier version
+of layout/gm_splitter.tcl.
+
+Poly resistor heads too close to the tap rails
+   The heads of the input resistors and of the 2.85 um row sat 0.32 to
+   0.42 um from the substrate tap rails, under the 0.48 um that poly.9 asks
+   between a poly resistor and diffusion. The rails moved 0.3 um away.
+
+Bus lines under the metal3 minimum area
+   The INP and INN bus lines each join a single track, so they were one via
+   long (0.17 um2, under met3.6). Every bus line is now at least 0.6 um long.
+
+Long fingers out of latch-up reach
+   With 20 um and then 40 um fingers, the middle of the PMOS loads sat more
+   than 15 um from the n-well taps above and below the row (LU.3, 30
+   places). A tap column now stands between every two devices of the
+   regulator, sink and load rows.
+
+Tap columns against the rails
+   The local interconnect of the first tap columns stopped 0.15 um short of
+   the rails' (li.3), and where a column met the rail under a wide dummy tie
+   the metal1 corner fell within 0.28 um of that wide metal (met1.3a). The
+   columns now overlap the rails they join, and the regulator's columns stop
+   short of the input resistors' rail, since the rail below ties them.
+
+Regulator gate resistance
+   A 40 um finger of l = 0.45 um contacted at one end puts about 1.4 kohm of
+   poly in series with 0.15 pF of gate (a pole near 760 MHz) inside the
+   regulated loop, which a capacitance-only extraction would not show. The
+   regulator's gates are contacted at both ends, a quarter of the
+   resistance.
+
+Cost of the extracted core
+   The first layout had 20 um regulator and load fingers and 8 um sink
+   fingers, 81 transistors in all against 23 in the schematic. The whole
+   circuit holds two cores, and a tone run at tt on the core with 12 um sink
+   fingers and 40 um regulator and load fingers (53 transistors) took 9 to
+   13 % more CPU than on the schematic, in three pairs of runs at once on
+   one machine (ngspice's own count: 6741 equations against 6433, the same
+   time points). The regulator is now three 40 um fingers a half, the loads
+   two 60 um fingers and the sinks one 24 um finger, 45 transistors in all.

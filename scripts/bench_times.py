@@ -6,12 +6,16 @@ import sys
 
 
 def run_seconds(folder):
-    """Seconds from a run's deck being written to its last log, one ngspice thread."""
-    deck = os.path.join(folder, "run.sp")
-    logs = [os.path.join(folder, name) for name in ("run.log", "post.log") if os.path.isfile(os.path.join(folder, name))]
-    if not os.path.isfile(deck) or not logs:
+    """Seconds from a run's deck (or a command's header) being written to its last log, one ngspice thread."""
+    starts = [os.path.join(folder, name) for name in ("run.sp", "header.spice") if os.path.isfile(os.path.join(folder, name))]
+    logs = [
+        os.path.join(folder, name)
+        for name in ("run.log", "post.log", "command.log")
+        if os.path.isfile(os.path.join(folder, name))
+    ]
+    if not starts or not logs:
         return None
-    return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(deck)
+    return max(os.path.getmtime(log) for log in logs) - min(os.path.getmtime(start) for start in starts)
 
 
 def bench_runs(spec_folder):
@@ -28,21 +32,31 @@ def bench_runs(spec_folder):
     return runs
 
 
-def table(spec_folder):
-    """Markdown table of the run times of each bench under a signoff spec folder.
-
-    The planted faults' reruns, which signoff keeps beside the spec folder in
-    faults/NAME/run/spec, are rows of their own."""
+def folder_rows(spec_folder, label=""):
+    """Rows of one signoff run: its benches, then its faults' reruns, which
+    signoff keeps beside the spec folder in faults/NAME/run/spec."""
     if not os.path.isdir(spec_folder):
         raise FileNotFoundError(f"no run folder at {spec_folder}")
-    rows = list(bench_runs(spec_folder).items())
+    rows = [(label + bench, times) for bench, times in bench_runs(spec_folder).items()]
     faults = os.path.join(os.path.dirname(os.path.normpath(spec_folder)), "faults")
     if os.path.isdir(faults):
         for fault in sorted(os.listdir(faults)):
             fault_spec = os.path.join(faults, fault, "run", "spec")
             if os.path.isdir(fault_spec):
                 for bench, times in bench_runs(fault_spec).items():
-                    rows.append((f"{bench}, fault {fault}", times))
+                    rows.append((f"{label}{bench}, fault {fault}", times))
+    return rows
+
+
+def table(spec_folder, *more_folders):
+    """Markdown table of the run times of each bench under signoff spec folders.
+
+    Rows of the second and later folders are labelled with their
+    configuration's name, the folder above spec."""
+    rows = folder_rows(spec_folder)
+    for folder in more_folders:
+        name = os.path.basename(os.path.dirname(os.path.normpath(folder)))
+        rows += folder_rows(folder, f"{name}: ")
     lines = ["| Bench | Runs | Minutes, all runs | Minutes, longest run |", "| --- | --- | --- | --- |"]
     every = []
     for name, times in rows:
@@ -54,9 +68,9 @@ def table(spec_folder):
     return "\n".join(lines) + "\n"
 
 
-def main(spec_folder):
+def main(*spec_folders):
     try:
-        print(table(spec_folder), end="")
+        print(table(*spec_folders), end="")
     except FileNotFoundError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -64,7 +78,7 @@ def main(spec_folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: bench_times.py SPEC_FOLDER", file=sys.stderr)
+    if len(sys.argv) < 2:
+        print("usage: bench_times.py SPEC_FOLDER [SPEC_FOLDER ...]", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(*sys.argv[1:]))

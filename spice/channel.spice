@@ -18,14 +18,16 @@ Xintb bp bn boutp boutn rstb rstb_b ph1 ph1_b ph2 ph2_b VCM IBB VDD VSS integrat
 Xread aoutp aoutn boutp boutn rda rda_b rdb rdb_b OUTP OUTN VDD VSS readout
 
 * ESTIMATED WIRE LOADS
-* Not extracted: the part drains cross from the splitter array to the switch
-* row, and the integrator inputs and outputs run to the far capacitor banks.
-Cw_d4p d4p VSS 30f
-Cw_d2p d2p VSS 30f
-Cw_d1p d1p VSS 30f
-Cw_d4n d4n VSS 30f
-Cw_d2n d2n VSS 30f
-Cw_d1n d1n VSS 30f
+* Between blocks, not extracted. The drawn core carries its own part-drain
+* wiring up to its ports (20 to 29 fF), so only the run from there to the
+* switch row is estimated here. The integrator inputs and outputs run to the
+* far capacitor banks.
+Cw_d4p d4p VSS 10f
+Cw_d2p d2p VSS 10f
+Cw_d1p d1p VSS 10f
+Cw_d4n d4n VSS 10f
+Cw_d2n d2n VSS 10f
+Cw_d1n d1n VSS 10f
 Cw_ap ap VSS 50f
 Cw_an an VSS 50f
 Cw_bp bp VSS 50f

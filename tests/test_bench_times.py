@@ -47,3 +47,29 @@ def test_folder_without_runs_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_command_runs_count_from_their_header(tmp_path):
+    folder = tmp_path / "loops" / "tt"
+    os.makedirs(folder)
+    for name, stamp in (("header.spice", 1000), ("cells.spice", 1001), ("command.log", 1090)):
+        open(folder / name, "w").close()
+        os.utime(folder / name, (stamp, stamp))
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "| loops | 1 | 1.5 | 1.5 |" in result.stdout
+
+
+def test_a_second_configuration_is_labelled_and_summed(tmp_path):
+    make_run(tmp_path / "gemtap" / "spec" / "tone" / "tt", 120)
+    make_run(tmp_path / "gemtap_core" / "spec" / "split" / "tt", 30)
+    make_run(tmp_path / "gemtap_core" / "faults" / "unit_part_mistyped" / "run" / "spec" / "split" / "tt", 30)
+    result = subprocess.run(
+        [sys.executable, SCRIPT, str(tmp_path / "gemtap" / "spec"), str(tmp_path / "gemtap_core" / "spec")],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0
+    assert "| gemtap_core: split | 1 | 0.5 | 0.5 |" in result.stdout
+    assert "| gemtap_core: split, fault unit_part_mistyped | 1 | 0.5 | 0.5 |" in result.stdout
+    assert "| all runs | 3 | 3.0 | 2.0 |" in result.stdout

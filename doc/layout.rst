@@ -1,0 +1,173 @@
+Layout of the Gm/splitter core
+==============================
+
+gm_splitter is drawn by layout/gm_splitter.tcl, a Magic script that places the
+kit's device cells and wires them with straight metal. `make layout` writes
+build/layout/gm_splitter.gds, and the GDS is never committed. The same cell is
+drawn once and placed in both channels, so the I and Q cores are identical.
+
+.. image:: layout.png
+   :width: 240
+
+The plot is made by `make layout-png` (scripts/layout_png.py through KLayout).
+
+Floorplan
+---------
+
+The core is a column of device rows, top to bottom, with one metal3 bus line
+for each net along its right edge. Every row runs its nets on horizontal
+metal2 tracks across its devices, with a via only where a track meets its own
+terminal, and every track ends on its net's bus line. No wire crosses another
+on its own layer, so the script needs no router. The ports are labelled on
+metal3 at the top of their bus lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Row
+     - Devices
+     - Placement and reason
+   * - Splitter units
+     - 14 units (w = 8 um, l = 1.5 um), 4 dummies
+     - Two rows of nine, below. The units carry the taps, so they get the
+       tightest matching.
+   * - Input resistors
+     - 2 of 500 ohm, 2 dummies
+     - Side by side between dummies, heads level, one tap rail above and
+       below.
+   * - Regulators
+     - 4 halves of 3 fingers (w = 40 um, l = 0.45 um)
+     - A B B A, so each side's centre falls on the row's centre. The gates are
+       contacted at both ends, because a 40 um finger contacted at one end
+       would put about 1.4 kohm of poly into the regulated loop.
+   * - Sinks and bias mirror
+     - 4 sink halves (w = 24 um, l = 1 um), the IBN diode and the PBIAS
+       mirror (w = 8 um)
+     - A B, diode, mirror, B A. The diode sits at the sinks' centre, so the
+       6:1 ratio sees no gradient to first order.
+   * - Sink and diode resistors
+     - 2 sink resistors, 5 diode segments in series, 2 dummies
+     - One row of 2.85 um poly, heads level at the top. The sink resistors
+       stand at the row's two ends inside the dummies, the diode's five
+       segments between them, joined head to head.
+   * - Regulator loads
+     - 4 halves of 2 fingers (w = 60 um, l = 1 um), the 1:12 PBIAS diode
+     - A B, diode, B A in one n-well, taps between the halves.
+   * - Mirror resistor
+     - 10 kohm in one 42 um segment
+     - Laid flat along the bottom. One segment keeps the kit's end
+       resistance out of the mirror current, which a fold would add.
+   * - Capacitors
+     - two 0.13 pF, the 1 pF IBN filter
+     - On metal3 and metal4 over the input resistors and the regulators.
+
+The unit array is placed as follows, with D for a dummy and P4 for a unit of
+the P side's 4-unit part (columns 2.6 um apart, rows 12 um apart, every unit
+in the same orientation):
+
+.. list-table::
+   :header-rows: 0
+
+   * - Row A
+     - D
+     - P4
+     - N4
+     - P2
+     - P1
+     - N2
+     - N4
+     - P4
+     - D
+   * - Row B
+     - D
+     - N4
+     - P4
+     - N2
+     - N1
+     - P2
+     - P4
+     - N4
+     - D
+
+Each 4-unit and 2-unit part has its centroid on the array's centre in both
+x and y. The 1-unit parts share the centre column, so their centroids sit
+half a row above and below the centre, which a single unit can't avoid. A
+linear gradient in x moves no level. A gradient in y moves the 1-unit parts
+by half a row pitch each way, and the two sides in opposite directions.
+
+Matching choices
+----------------
+
+- The dummies at the row ends give every unit the same neighbours on both
+  sides. Their gate, drain and source are tied to ground, and LVS drops them.
+- Each unit is its own device, so each draws its own mismatch in the
+  extracted netlist.
+- The regulators and loads use wide fingers, few devices each. Every finger
+  of the extracted core is a transistor in every whole-circuit run, and the
+  core appears twice, so the device count sets part of the sign-off cost. At
+  45 transistors the two extracted cores add 44 to the 1151 of the schematic
+  circuit.
+- Taps are placed in a column between every two devices of the regulator,
+  sink and load rows, because their fingers are longer than the 15 um that
+  the latch-up rule allows from a diffusion to its tap.
+
+Checks
+------
+
+The figures below come from `signoff run signoff/gemtap_core.toml` and
+`signoff sim signoff/gemtap_core.toml split` at the four locked corners on
+the layout of this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 36 devices and 11 ports match (parallel fingers merged, dummies
+       dropped)
+   * - Area
+     - 13426 um2 (66.3 um by 201.6 um)
+   * - Extracted wiring
+     - 1075 fF in all, 20 to 29 fF on each part drain
+
+Tap error of the core alone
+---------------------------
+
+The split bench holds the part currents of the core into its steering
+switches at the integrator's input level, at +30 mV and -30 mV DC, and takes
+the worst of the eight levels against the line through the end codes. Worst
+sample of eight at 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (%)
+     - Extracted (%)
+   * - tt
+     - 0.81
+     - 0.84
+   * - ss_cold
+     - 1.48
+     - 1.76
+   * - ss_hot
+     - 0.97
+     - 1.05
+   * - ff_cold
+     - 0.82
+     - 0.81
+
+`signoff run` holds the 8-sample row at tt alone, so the other three corners
+come from the `signoff sim` runs. The ss_cold figure is mostly systematic. The
++/-1/8 levels are pulled in at every seed (mean level of code 3 at -0.932 of
+an eighth on the schematic and -0.925 extracted, against -1). At ss_cold the
+equal steering switches hold the 4-unit drain at 0.80 V and the 1-unit drain
+at 0.85 V, and we take the units' output resistance acting on that difference
+to be the cause. No run has equalised the drains to confirm it. The extracted
+core moves the mean by 0.1 % of full scale, and the rest of its larger worst
+seed is the spread of the mismatch draws, which are not the same draws once
+the netlist holds other devices.
