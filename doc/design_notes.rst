@@ -462,3 +462,26 @@ Cost of the extracted core
    one machine (ngspice's own count: 6741 equations against 6433, the same
    time points). The regulator is now three 40 um fingers a half, the loads
    two 60 um fingers and the sinks one 24 um finger, 45 transistors in all.
+
+Loop probes lost in the extracted core
+   The loops deck built each channel from the schematic's gm_side and
+   gm_bias so that a probe could sit between the regulator output and the
+   units' gates. The extracted core is one flat netlist in which both are the
+   net GP (or GN), so the first whole run with the layout voided all three
+   stability rows (unknown subcircuit gm_bias). The bench is now a command,
+   scripts/loops_probed.py, that copies the core as signoff gives it, moves
+   the regulator and load drains onto a net of their own and runs the same
+   deck with the probe between the two. At tt the regulated loop reads 79.3
+   degrees and a loop gain of 8.70 at 50 MHz extracted, against 80.3 degrees
+   and 9.47 on the schematic through the same script (two `signoff sim` runs,
+   with and without --schematic).
+
+Circuit faults that no longer reached the simulated core
+   The long input resistor and the missing compensation capacitor were
+   patches to spice/gm_splitter.spice alone. With the layout in place every
+   whole-circuit run simulates the extracted core, so the first patch left
+   the noise figure unchanged and the fault was not caught. Both patches now
+   change the layout script in the same way, and their faults rebuild the
+   layout. With the long resistor drawn, the layout passes DRC and LVS and
+   the noise figure reads 23.1 dB at tt (a `signoff sim` run on a patched
+   copy).

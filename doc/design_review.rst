@@ -5,10 +5,10 @@ The plan was reviewed before any design work against the requirements alone,
 and again after the first circuit, when the noise section was rewritten and the
 landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
-that covers it. Figures are from the schematic. Unless another run is named,
-they come from the CI run of commit 6fc781b, whose table is in the README
-(its whole-circuit figures equal those of the CI run of f13c143, on the same
-circuit and decks).
+that covers it. Unless another run is named, figures come from the CI run of
+commit 57dbe42, whose table is in the README. Every whole-circuit run there
+simulates the Gm/splitter core as extracted from its layout and the other
+blocks as schematics.
 Where a row is still open the reason is given, and the same item stands in
 signoff/pending.
 
@@ -33,7 +33,7 @@ Review of the plan
      - Taps counted in sevenths of the current. With the 500 ohm input
        resistors of the noise revision, Cs is 27.5 pF a side, which centres
        the gain between ss_hot and ff_cold. Reset gate 265 ohm at ss_cold.
-     - tone at every corner (conversion_gain): 9.86 dB at tt, 7.57 dB at ss_hot and 12.24 dB at ff_cold. settle (settling):
+     - tone at every corner (conversion_gain): 9.85 dB at tt, 7.55 dB at ss_hot and 12.23 dB at ff_cold. settle (settling):
        0.030 % at worst. The model row is not built yet.
    * - 2
      - In walk mode the quiescent currents are not chopped, so the P and N
@@ -42,7 +42,7 @@ Review of the plan
      - Each level is half the difference of a +30 mV and a -30 mV walk
        through the same integrator, in two transients of the same sample so
        both share the mismatch draw.
-     - walk (tap_error): 0.41 to 0.99 % over eight seeds at tt and 1.62 V. The eight
+     - walk (tap_error): 0.42 to 1.37 % over eight seeds at tt and 1.62 V. The eight
        levels of each channel are printed.
    * - 3
      - The readout into a 1 to 1.5 pF output node leaves kT/C of about 47
@@ -51,7 +51,7 @@ Review of the plan
      - Ch = 8 pF at each pin and an OTA that slews and settles 9 pF a side.
        The noise bench adds the readout term from .noise in readout.
      - noise (noise_figure): readout term 16.3 units, noise figure
-       19.24 dB estimated at tt. settle: 0.030 % at worst. tone: 8.35 mW at tt.
+       19.26 dB estimated at tt. settle: 0.030 % at worst. tone: 8.35 mW at tt.
    * - 4
      - At ss_cold a plain regulator, standard NMOS switches at Vcm and the
        ping-pong NMOS switches run out of headroom.
@@ -62,8 +62,8 @@ Review of the plan
        transmission gates for reset and readout with the PMOS well tied to one
        side. The 4-unit units keep 46 mV above V_DSAT at the -100 mV peak at
        ss_cold (operating point of the front end).
-     - tone and loops at every corner, alias (36.7 dB at ss_hot at worst), image at
-       1.62 V and both temperature ends (39.1 dB at the worst of 16 seeds and
+     - tone and loops at every corner, alias (36.8 dB at ss_hot at worst), image at
+       1.62 V and both temperature ends (43.1 dB at the worst of 16 seeds and
        temperatures).
    * - 5
      - The first window of a run starts from an integrator that was never
@@ -72,8 +72,8 @@ Review of the plan
      - RD and RST asserted together reset both integrators. Every bench
        starts with that window, and the first sample counted is the one
        integrated in the window after it.
-     - tone (function_typical, function): pair spread 0.028 % at tt and
-       0.054 % (ss_cold) at worst.
+     - tone (function_typical, function): pair spread 0.026 % at tt and
+       0.048 % (ss_cold) at worst.
    * - 6
      - The PMOS returns sat after the sign switches, so their noise, 1/f and
        mismatch were never chopped.
@@ -166,7 +166,7 @@ Review of the noise revision
      - No degeneration. Rin 500 ohm with 120 uA a side, Cs 27.5 pF and
        steering switches 1.5 times wider, the strongest knob of the plan.
        Three recorded attempts are in the design notes.
-     - noise (noise_figure): 19.24 dB at tt, met. Units' headroom as in case 4.
+     - noise (noise_figure): 19.26 dB at tt, met. Units' headroom as in case 4.
    * - 12
      - Degenerated units pass a third of the regulator's gain to Vs, so the
        Gm's phase and the I/Q bandwidth mismatch miss the image budget.
@@ -174,7 +174,7 @@ Review of the noise revision
      - Dropped with the degeneration. The lower Rin still cuts the regulated
        loop's gain at 50 MHz from 9.6 to 7.4 at ss_hot, under the plan's 9,
        which the image rows absorb.
-     - loops (gm_loop_stability): 78.2 degrees, with a loop gain at 50 MHz of 7.45 at ss_hot and 9.35 to 11.8 elsewhere at worst. image: 39.1 dB at worst.
+     - loops (gm_loop_stability): 77.3 degrees (ff_cold), with a loop gain at 50 MHz of 6.95 at ss_hot and 8.70 to 10.7 elsewhere, probed inside the extracted core. image: 43.1 dB at worst.
    * - 13
      - A native regulator moves Vs with load-current error, so the
        common-mode current into an integrator exceeds its 5 uA budget.
@@ -259,5 +259,6 @@ Review of the first circuit
        the driver's static levels (3.7 times less CPU, margins within 0.01
        degrees), startup takes a 1 ns step (30 % less, closer to a 0.1 ns
        reference than 0.2 ns) and the long-resistor fault fails the noise
-       row, which runs once.
-     - Met in the CI run of 6fc781b: 170.8 minutes summed over its 57 runs and 23 minutes on 8 cores, against 180 and 30 (README run times), after the loop sweeps took the switch gates at the driver's static levels, startup a 1 ns step and the long-resistor fault the noise row. The CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
+       row, which runs once. The drawn core uses wide fingers, 45
+       transistors a core against 81 in its first layout.
+     - Met in the CI run of 57dbe42: 174.2 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (README run times), with the extracted core in every whole-circuit run. The margin is 3 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).

@@ -115,9 +115,10 @@ Matching choices
 Checks
 ------
 
-The figures below come from `signoff run signoff/gemtap_core.toml` and
+The checks below come from `signoff run signoff/gemtap_core.toml` in the CI
+run of 57dbe42, which passed (SIGNOFF PASS), and the tap errors from
 `signoff sim signoff/gemtap_core.toml split` at the four locked corners on
-the layout of this commit.
+the same layout, with and without --schematic.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +133,7 @@ the layout of this commit.
    * - Area
      - 13426 um2 (66.3 um by 201.6 um)
    * - Extracted wiring
-     - 1075 fF in all, 20 to 29 fF on each part drain
+     - 1075 fF in all, 21 to 29 fF on each part drain
 
 Tap error of the core alone
 ---------------------------
@@ -171,3 +172,49 @@ to be the cause. No run has equalised the drains to confirm it. The extracted
 core moves the mean by 0.1 % of full scale, and the rest of its larger worst
 seed is the spread of the mismatch draws, which are not the same draws once
 the netlist holds other devices.
+
+Whole circuit with the extracted core
+-------------------------------------
+
+Every whole-circuit run simulates both cores as extracted. The table holds
+the worst figure of each row in the CI run of 57dbe42 (extracted core)
+against the CI run of 6fc781b (schematic core), on the same benches and
+seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic core
+     - Extracted core
+   * - Conversion gain, dB (ss_hot to ff_cold)
+     - 7.57 to 12.24
+     - 7.55 to 12.23
+   * - Image rejection, worst of 16, dB
+     - 39.06
+     - 43.14
+   * - Alias rejection, dB
+     - 36.75
+     - 36.76
+   * - Tap error in walk mode, worst of 8, %
+     - 0.99
+     - 1.37
+   * - Settling error, %
+     - 0.030
+     - 0.030
+   * - Noise figure (estimate), dB
+     - 19.24
+     - 19.26
+   * - Regulated loop margin, degrees
+     - 78.2
+     - 77.3
+   * - Regulated loop gain at 50 MHz, ss_hot
+     - 7.45
+     - 6.95
+
+The worst seed changed in both the image and tap-error rows (sample 2 to
+sample 6). The mismatch draws are other draws once the netlist holds other
+devices, and we have not separated that from the share of the wiring. The
+regulated loop loses gain at 50 MHz to the wiring on the gate and source
+nets (about 150 fF on each gate net and 130 fF on each source net), and its
+margin moves by a degree.

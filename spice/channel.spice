@@ -19,7 +19,7 @@ Xread aoutp aoutn boutp boutn rda rda_b rdb rdb_b OUTP OUTN VDD VSS readout
 
 * ESTIMATED WIRE LOADS
 * Between blocks, not extracted. The drawn core carries its own part-drain
-* wiring up to its ports (20 to 29 fF), so only the run from there to the
+* wiring up to its ports (21 to 29 fF), so only the run from there to the
 * switch row is estimated here. The integrator inputs and outputs run to the
 * far capacitor banks.
 Cw_d4p d4p VSS 10f
