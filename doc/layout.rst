@@ -34,8 +34,10 @@ metal3 at the top of their bus lines.
        tightest matching.
    * - Input resistors
      - 2 of 500 ohm, 2 dummies
-     - Side by side between dummies, heads level, one tap rail above and
-       below.
+     - One segment each, side by side between dummies (A B), heads level,
+       one tap rail above and below. A split into interleaved segments would
+       add the kit's end resistance once more to each resistor, which the
+       500 ohm of the schematic does not hold.
    * - Regulators
      - 4 halves of 3 fingers (w = 40 um, l = 0.45 um)
      - A B B A, so each side's centre falls on the row's centre. The gates are

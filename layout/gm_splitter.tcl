@@ -1,7 +1,4 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_splitter.tcl
-# Writes $env(LAYOUT_OUT)/gm_splitter.gds (default build/layout).
-
-set out build/layout
+set out build/layout ;# or LAYOUT_OUT
 if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
 file mkdir $out
 load gm_splitter -force
@@ -59,7 +56,7 @@ proc place {cell name x y {orientation 0}} {
 # each net on the right, so no wire crosses another on its own layer.
 
 set tracks {}
-set taps {}
+set stubs {}
 
 proc track {net y x} {
     global tracks
@@ -68,8 +65,8 @@ proc track {net y x} {
 
 # A metal4 stub reaches the bus line through via3.
 proc stub {net y x} {
-    global taps
-    lappend taps [list $net $y $x]
+    global stubs
+    lappend stubs [list $net $y $x]
 }
 
 # MOSFETS
@@ -89,26 +86,26 @@ proc mos {type name x y w l nf source drain gate rowtracks gatetrack {both 0}} {
     }
 
     if {$both} {
-        set padlow 0.16
+        set padgap 0.16
     } elseif {[string match *pfet* $type]} {
-        set padlow 0.025
+        set padgap 0.025
     } else {
-        set padlow 0.005
+        set padgap 0.005
     }
-    set padbottom [expr {$y + $w / 2.0 + $padlow}]
+    set toppad [expr {$y + $w / 2.0 + $padgap}]
     set first [expr {$x + (0.5 - $nf / 2.0) * $pitch - $l / 2.0 + 0.02}]
     set last [expr {$x + ($nf - 0.5 - $nf / 2.0) * $pitch + $l / 2.0 - 0.02}]
     if {$both} {
         set jumper [expr {$x + $nf * $pitch / 2.0 + 0.29 + 0.3}]
-        set padtop [expr {$y - $w / 2.0 - $padlow}]
-        rect metal1 $first $padbottom [expr {$jumper + 0.15}] [expr {$padbottom + 0.23}]
-        rect metal1 $first [expr {$padtop - 0.23}] [expr {$jumper + 0.15}] $padtop
-        rect metal1 [expr {$jumper - 0.15}] [expr {$padtop - 0.23}] [expr {$jumper + 0.15}] [expr {$padbottom + 0.23}]
+        set bottompad [expr {$y - $w / 2.0 - $padgap}]
+        rect metal1 $first $toppad [expr {$jumper + 0.15}] [expr {$toppad + 0.23}]
+        rect metal1 $first [expr {$bottompad - 0.23}] [expr {$jumper + 0.15}] $bottompad
+        rect metal1 [expr {$jumper - 0.15}] [expr {$bottompad - 0.23}] [expr {$jumper + 0.15}] [expr {$toppad + 0.23}]
     } else {
-        rect metal1 $first $padbottom $last [expr {$padbottom + 0.23}]
+        rect metal1 $first $toppad $last [expr {$toppad + 0.23}]
     }
     set gatex [expr {$x + ($nf / 2 + 0.5 - $nf / 2.0) * $pitch}]
-    rect metal1 [expr {$gatex - 0.15}] $padbottom [expr {$gatex + 0.15}] $gatetrack
+    rect metal1 [expr {$gatex - 0.15}] $toppad [expr {$gatex + 0.15}] $gatetrack
     via1 $gatex $gatetrack
 }
 
@@ -119,25 +116,22 @@ proc dummy {name x y railtop} {
     rect metal1 [expr {$x - 1.01}] $railtop [expr {$x + 1.01}] [expr {$y + 4.235}]
 }
 
-# Substrate and well taps
-proc ptap {x1 x2 y} {
-    rect psd $x1 $y $x2 [expr {$y + 0.6}]
-    rect psc [expr {$x1 + 0.2}] [expr {$y + 0.13}] [expr {$x2 - 0.2}] [expr {$y + 0.47}]
+# Substrate and well taps, each rail on its own track to the bus
+proc taprail {type x1 x2 y} {
+    if {$type eq "psd"} {
+        set contact psc
+        set net VSS
+    } else {
+        set contact nsc
+        set net VDD
+    }
+    rect $type $x1 $y $x2 [expr {$y + 0.6}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y + 0.13}] [expr {$x2 - 0.2}] [expr {$y + 0.47}]
     rect locali [expr {$x1 + 0.1}] [expr {$y + 0.05}] [expr {$x2 - 0.1}] [expr {$y + 0.55}]
     rect mcon [expr {$x1 + 0.3}] [expr {$y + 0.13}] [expr {$x2 - 0.3}] [expr {$y + 0.47}]
     rect metal1 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] [expr {$y + 0.6}]
     via1 [expr {$x2 - 0.4}] [expr {$y + 0.3}]
-    track VSS [expr {$y + 0.3}] [expr {$x2 - 0.4}]
-}
-
-proc ntap {x1 x2 y} {
-    rect nsd $x1 $y $x2 [expr {$y + 0.6}]
-    rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.13}] [expr {$x2 - 0.2}] [expr {$y + 0.47}]
-    rect locali [expr {$x1 + 0.1}] [expr {$y + 0.05}] [expr {$x2 - 0.1}] [expr {$y + 0.55}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y + 0.13}] [expr {$x2 - 0.3}] [expr {$y + 0.47}]
-    rect metal1 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] [expr {$y + 0.6}]
-    via1 [expr {$x2 - 0.4}] [expr {$y + 0.3}]
-    track VDD [expr {$y + 0.3}] [expr {$x2 - 0.4}]
+    track $net [expr {$y + 0.3}] [expr {$x2 - 0.4}]
 }
 
 # A row of devices left to right, with a tap column at each end and between
@@ -227,10 +221,10 @@ foreach {rowy parts} $unitrows {
         incr column
     }
 }
-ptap $left $right 6.4
-ptap $left $right -5.6
+taprail psd $left $right 6.4
+taprail psd $left $right -5.6
 set unitrail -17.6
-ptap $left $right $unitrail
+taprail psd $left $right $unitrail
 
 # INPUT RESISTORS
 # The two 500 ohm resistors side by side between dummies, heads level. Each
@@ -260,7 +254,7 @@ track INP [expr {$top + 0.45}] [expr {$rinx0 - 3.0}]
 track INN [expr {$top - 0.45}] [expr {$rinx0 - 3.0}]
 track VSP [expr {$bottom + 0.45}] [expr {$rinx0 - 3.0}]
 track VSN [expr {$bottom - 0.45}] [expr {$rinx0 - 3.0}]
-ptap $left $right $rinrail
+taprail psd $left $right $rinrail
 
 # REGULATORS
 # Each side's regulating transistor in two halves, placed A B B A, with taps
@@ -279,7 +273,7 @@ mosrow sky130_fd_pr__nfet_01v8_lvt $regy 40 0.45 psd $regrail [expr {$rinrail - 
 dict for {net y} $regtracks { track $net $y [expr {$left + 0.5}] }
 track VSP [expr {$regy + 20.8}] [expr {$left + 0.5}]
 track VSN [expr {$regy + 21.6}] [expr {$left + 0.5}]
-ptap $left $right $regrail
+taprail psd $left $right $regrail
 
 # SINKS AND BIAS MIRROR
 # The sinks in halves A B B A around the IBN diode and the mirror, which sit
@@ -305,7 +299,7 @@ foreach {name width nf source drain} {
 mosrow sky130_fd_pr__nfet_01v8_lvt $sinky 24 1 psd $sinkrail [expr {$regrail + 0.6}] $sinktracks $items
 dict for {net y} $sinktracks { track $net $y [expr {$left + 0.5}] }
 track IBN $sinkgate [expr {$left + 0.5}]
-ptap $left $right $sinkrail
+taprail psd $left $right $sinkrail
 
 # SINK AND DIODE RESISTORS
 # Heads level at the top. The diode's five segments run in series, joined head
@@ -352,7 +346,7 @@ lassign [lrange $heads 24 26] x top bottom
 tie $x 2.85 $top [expr {$sinkrail + 0.6}]
 tie $x 2.85 $bottom $resbottom
 foreach net {SINKP DEGEN1 SINKN} { track $net $restrack($net) [expr {$resx0 - 1.5}] }
-ptap $left $right [expr {$resbottom - 0.6}]
+taprail psd $left $right [expr {$resbottom - 0.6}]
 
 # REGULATOR LOADS AND PBIAS DIODE
 # The loads in halves A B B A around the 1:12 diode, in one well with taps
@@ -370,9 +364,9 @@ rect nwell $left [expr {$loady - 32.2}] $right [expr {$loady + 33.0}]
 mosrow sky130_fd_pr__pfet_01v8_lvt $loady 60 1 nsd [expr {$loady - 31.6}] [expr {$loady + 32.4}] $loadtracks $items
 dict for {net y} $loadtracks { track $net $y [expr {$left + 0.5}] }
 track PBIAS $loadgate [expr {$left + 0.5}]
-ntap [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$loady + 31.8}]
-ntap [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$loady - 31.6}]
-ptap $left $right [expr {$loady - 33.4}]
+taprail nsd [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$loady + 31.8}]
+taprail nsd [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$loady - 31.6}]
+taprail psd $left $right [expr {$loady - 33.4}]
 
 # MIRROR RESISTOR
 # Laid flat along the bottom, 10 kohm in one 42 um segment.
@@ -427,19 +421,14 @@ foreach net $busnets {
     set high($net) -1e9
     incr index
 }
-foreach item $tracks {
-    lassign $item net y x
-    rect metal2 $x [expr {$y - 0.15}] [expr {$busx($net) + 0.21}] [expr {$y + 0.15}]
-    via2 $busx($net) $y
-    set low($net) [expr {min($low($net), $y)}]
-    set high($net) [expr {max($high($net), $y)}]
-}
-foreach item $taps {
-    lassign $item net y x
-    rect metal4 $x [expr {$y - 0.2}] [expr {$busx($net) + 0.21}] [expr {$y + 0.2}]
-    via3 $busx($net) $y
-    set low($net) [expr {min($low($net), $y)}]
-    set high($net) [expr {max($high($net), $y)}]
+foreach {items layer half via} [list $tracks metal2 0.15 via2 $stubs metal4 0.2 via3] {
+    foreach item $items {
+        lassign $item net y x
+        rect $layer $x [expr {$y - $half}] [expr {$busx($net) + 0.21}] [expr {$y + $half}]
+        $via $busx($net) $y
+        set low($net) [expr {min($low($net), $y)}]
+        set high($net) [expr {max($high($net), $y)}]
+    }
 }
 foreach net $busnets {
     set high($net) [expr {max($high($net), $low($net) + 0.6)}]
