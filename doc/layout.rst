@@ -118,7 +118,8 @@ Checks
 ------
 
 The checks below come from `signoff run signoff/gemtap_core.toml` in the CI
-run of 57dbe42, which passed (SIGNOFF PASS), and the tap errors from
+run of 57dbe42, which passed (SIGNOFF PASS), as it did again in the CI run
+of 6be9526 on the same GDS, and the tap errors from
 `signoff sim signoff/gemtap_core.toml split` at the four locked corners on
 the same layout, with and without --schematic.
 
