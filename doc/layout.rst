@@ -30,8 +30,8 @@ metal3 at the top of their bus lines.
      - Placement and reason
    * - Splitter units
      - 14 units (w = 8 um, l = 1.5 um), 4 dummies
-     - Two rows of nine, below. The units carry the taps, so they get the
-       tightest matching.
+     - Two rows of nine, as placed in the table below. The units carry the
+       taps, so they get the tightest matching.
    * - Input resistors
      - 2 of 500 ohm, 2 dummies
      - One segment each, side by side between dummies (A B), heads level,
@@ -50,9 +50,9 @@ metal3 at the top of their bus lines.
        6:1 ratio sees no gradient to first order.
    * - Sink and diode resistors
      - 2 sink resistors, 5 diode segments in series, 2 dummies
-     - One row of 2.85 um poly, heads level at the top. The sink resistors
-       stand at the row's two ends inside the dummies, the diode's five
-       segments between them, joined head to head.
+     - One row of 2.85 um poly between dummies, heads level at the top. The
+       two sink resistors stand side by side (A B), and the diode's five
+       segments follow, joined head to head.
    * - Regulator loads
      - 4 halves of 2 fingers (w = 60 um, l = 1 um), the 1:12 PBIAS diode
      - A B, diode, B A in one n-well, taps between the halves.
@@ -154,16 +154,16 @@ sample of eight at 1.62 V:
      - Extracted (%)
    * - tt
      - 0.81
-     - 0.84
+     - 0.77
    * - ss_cold
      - 1.48
-     - 1.76
+     - 1.60
    * - ss_hot
      - 0.97
-     - 1.05
+     - 0.97
    * - ff_cold
      - 0.82
-     - 0.81
+     - 0.87
 
 `signoff run` holds the 8-sample row at tt alone, so the other three corners
 come from the `signoff sim` runs. The ss_cold figure is mostly systematic. The
@@ -172,9 +172,10 @@ an eighth on the schematic and -0.925 extracted, against -1). At ss_cold the
 equal steering switches hold the 4-unit drain at 0.80 V and the 1-unit drain
 at 0.85 V, and we take the units' output resistance acting on that difference
 to be the cause. No run has equalised the drains to confirm it. The extracted
-core moves the mean by 0.1 % of full scale, and the rest of its larger worst
-seed is the spread of the mismatch draws, which are not the same draws once
-the netlist holds other devices.
+core moves the mean by 0.1 % of full scale. Its worst seeds differ from the
+schematic's by the spread of the mismatch draws, which are other draws once
+the netlist holds other devices: when the sink resistors moved side by side,
+the worst seed at ss_cold went from 1.76 % to 1.60 % with the same mean.
 
 Whole circuit with the extracted core
 -------------------------------------

@@ -302,8 +302,8 @@ track IBN $sinkgate [expr {$left + 0.5}]
 taprail psd $left $right $sinkrail
 
 # SINK AND DIODE RESISTORS
-# Heads level at the top. The diode's five segments run in series, joined head
-# to head on metal1.
+# Heads level at the top, the two sink resistors side by side. The diode's
+# five segments run in series, joined head to head on metal1.
 
 set restop [expr {$sinkrail - 1.7}]
 set resx0 [expr {$left + 3.0}]
@@ -311,39 +311,38 @@ set respitch 3.85
 set column 0
 set heads {}
 foreach {part l} {
-    DUMMY 13.38 SINKP 13.38 DEGEN1 16.3 DEGEN2 16.3 DEGEN3 16.3 DEGEN4 16.3 DEGEN5 16.3 SINKN 13.38 DUMMY 13.38
+    DUMMY 13.38 SINKP 13.38 SINKN 13.38 DEGEN1 16.3 DEGEN2 16.3 DEGEN3 16.3 DEGEN4 16.3 DEGEN5 16.3 DUMMY 13.38
 } {
     set x [expr {$resx0 + $column * $respitch}]
     set y [expr {$restop - ($l - 0.16) / 2.0 - 1.08}]
     lassign [resistor sky130_fd_pr__res_high_po_2p85 rres_$column $x $y $l] top bottom
-    lappend heads $x $top $bottom
+    lappend heads [list $x $top $bottom]
     incr column
 }
 set restrack(SINKP) [expr {$restop + 0.6}]
 set restrack(DEGEN1) $restop
 set restrack(SINKN) [expr {$restop - 0.6}]
 set resbottom [expr {$restop - 20.0}]
-lassign [lrange $heads 0 2] x top bottom
-tie $x 2.85 $top [expr {$sinkrail + 0.6}]
-tie $x 2.85 $bottom $resbottom
-lassign [lrange $heads 3 5] x top bottom
-via1 $x $restrack(SINKP)
-tie $x 2.85 $bottom $resbottom
-lassign [lrange $heads 6 8] x top bottom
+set sinkrailtop [expr {$sinkrail + 0.6}]
+foreach column {0 8} {
+    lassign [lindex $heads $column] x top bottom
+    tie $x 2.85 $top $sinkrailtop
+    tie $x 2.85 $bottom $resbottom
+}
+foreach {column net} {1 SINKP 2 SINKN} {
+    lassign [lindex $heads $column] x top bottom
+    via1 $x $restrack($net)
+    tie $x 2.85 $bottom $resbottom
+}
+lassign [lindex $heads 3] x top bottom
 via1 $x $restrack(DEGEN1)
-foreach {from to end} {6 9 bottom 9 12 top 12 15 bottom 15 18 top} {
-    set x1 [lindex $heads $from]
-    set x2 [lindex $heads $to]
-    set y [lindex $heads [expr {$end eq "top" ? $from + 1 : $from + 2}]]
+foreach {from end} {3 bottom 4 top 5 bottom 6 top} {
+    lassign [lindex $heads $from] x1 top bottom
+    set x2 [lindex $heads [expr {$from + 1}] 0]
+    set y [expr {$end eq "top" ? $top : $bottom}]
     rect metal1 $x1 [expr {$y - 0.9}] $x2 [expr {$y + 0.9}]
 }
-lassign [lrange $heads 18 20] x top bottom
-tie $x 2.85 $bottom $resbottom
-lassign [lrange $heads 21 23] x top bottom
-via1 $x $restrack(SINKN)
-tie $x 2.85 $bottom $resbottom
-lassign [lrange $heads 24 26] x top bottom
-tie $x 2.85 $top [expr {$sinkrail + 0.6}]
+lassign [lindex $heads 7] x top bottom
 tie $x 2.85 $bottom $resbottom
 foreach net {SINKP DEGEN1 SINKN} { track $net $restrack($net) [expr {$resx0 - 1.5}] }
 taprail psd $left $right [expr {$resbottom - 0.6}]
