@@ -485,3 +485,14 @@ Circuit faults that no longer reached the simulated core
    layout. With the long resistor drawn, the layout passes DRC and LVS and
    the noise figure reads 23.1 dB at tt (a `signoff sim` run on a patched
    copy).
+
+Image stretch goal met, then lost, with the draws
+   The first CI run with the drawn core (57dbe42) read 43.1 dB of image
+   rejection at the worst of its 16 seeds and temperatures, over the 40 dB
+   stretch goal. Moving the two sink resistors side by side (2b23770) changed
+   only where two resistors stand and the wires to them, yet the worst seed read
+   38.6 dB (tt, 1.62 V, 85 C, sample 8). The extracted netlist lists its
+   devices in another order, so each seed gives other devices other mismatch
+   draws, and the worst of 16 moves by several dB with that alone. The 30 dB
+   row holds by 8.6 dB, and the stretch goal stands in signoff/pending with
+   the later figure.

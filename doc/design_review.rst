@@ -6,8 +6,7 @@ and again after the first circuit, when the noise section was rewritten and the
 landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Unless another run is named, figures come from the CI run of
-commit 57dbe42, whose figures the CI run of 6be9526 repeated exactly (its
-table is in the README). Every whole-circuit run there
+commit 2b23770, whose table is in the README. Every whole-circuit run there
 simulates the Gm/splitter core as extracted from its layout and the other
 blocks as schematics.
 Where a row is still open the reason is given, and the same item stands in
@@ -43,7 +42,7 @@ Review of the plan
      - Each level is half the difference of a +30 mV and a -30 mV walk
        through the same integrator, in two transients of the same sample so
        both share the mismatch draw.
-     - walk (tap_error): 0.42 to 1.37 % over eight seeds at tt and 1.62 V. The eight
+     - walk (tap_error): 0.34 to 1.20 % over eight seeds at tt and 1.62 V. The eight
        levels of each channel are printed.
    * - 3
      - The readout into a 1 to 1.5 pF output node leaves kT/C of about 47
@@ -64,7 +63,7 @@ Review of the plan
        side. The 4-unit units keep 46 mV above V_DSAT at the -100 mV peak at
        ss_cold (operating point of the front end).
      - tone and loops at every corner, alias (36.8 dB at ss_hot at worst), image at
-       1.62 V and both temperature ends (43.1 dB at the worst of 16 seeds and
+       1.62 V and both temperature ends (38.6 dB at the worst of 16 seeds and
        temperatures).
    * - 5
      - The first window of a run starts from an integrator that was never
@@ -175,7 +174,7 @@ Review of the noise revision
      - Dropped with the degeneration. The lower Rin still cuts the regulated
        loop's gain at 50 MHz from 9.6 to 7.4 at ss_hot, under the plan's 9,
        which the image rows absorb.
-     - loops (gm_loop_stability): 77.3 degrees (ff_cold), with a loop gain at 50 MHz of 6.95 at ss_hot and 8.70 to 10.7 elsewhere, probed inside the extracted core. image: 43.1 dB at worst.
+     - loops (gm_loop_stability): 77.3 degrees (ff_cold), with a loop gain at 50 MHz of 6.95 at ss_hot and 8.70 to 10.7 elsewhere, probed inside the extracted core. image: 38.6 dB at worst.
    * - 13
      - A native regulator moves Vs with load-current error, so the
        common-mode current into an integrator exceeds its 5 uA budget.
@@ -262,4 +261,4 @@ Review of the first circuit
        reference than 0.2 ns) and the long-resistor fault fails the noise
        row, which runs once. The drawn core uses wide fingers, 45
        transistors a core against 81 in its first layout.
-     - Met in the CI run of 6be9526: 162.8 minutes summed over the 65 runs of both configurations and 23 minutes on 8 cores, against 180 and 30 (README run times), with the extracted core in every whole-circuit run. The CI run of 57dbe42, on the same circuit and benches, summed to 174.2 minutes in 25, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
+     - Met in the CI run of 2b23770: 173.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (README run times), with the extracted core in every whole-circuit run. The CI runs of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, summed to 174.2 and 162.8 minutes, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).

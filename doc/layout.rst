@@ -118,8 +118,7 @@ Checks
 ------
 
 The checks below come from `signoff run signoff/gemtap_core.toml` in the CI
-run of 57dbe42, which passed (SIGNOFF PASS), as it did again in the CI run
-of 6be9526 on the same GDS, and the tap errors from
+run of 2b23770, which passed (SIGNOFF PASS), and the tap errors from
 `signoff sim signoff/gemtap_core.toml split` at the four locked corners on
 the same layout, with and without --schematic.
 
@@ -181,7 +180,7 @@ Whole circuit with the extracted core
 -------------------------------------
 
 Every whole-circuit run simulates both cores as extracted. The table holds
-the worst figure of each row in the CI run of 57dbe42 (extracted core)
+the worst figure of each row in the CI run of 2b23770 (extracted core)
 against the CI run of 6fc781b (schematic core), on the same benches and
 seeds.
 
@@ -196,13 +195,13 @@ seeds.
      - 7.55 to 12.23
    * - Image rejection, worst of 16, dB
      - 39.06
-     - 43.14
+     - 38.63
    * - Alias rejection, dB
      - 36.75
      - 36.76
    * - Tap error in walk mode, worst of 8, %
      - 0.99
-     - 1.37
+     - 1.20
    * - Settling error, %
      - 0.030
      - 0.030
@@ -217,8 +216,11 @@ seeds.
      - 6.95
 
 The worst seed changed in both the image and tap-error rows (sample 2 to
-sample 6). The mismatch draws are other draws once the netlist holds other
-devices, and we have not separated that from the share of the wiring. The
+samples 8 and 5). The mismatch draws are other draws once the netlist holds
+other devices. The layout of 57dbe42, which differed only in where the two
+sink resistors stood, read 43.14 dB and 1.37 % on the same seeds, so the
+worst seed's figure moves by several dB with the draws alone, and we have
+not separated the share of the wiring. The
 regulated loop loses gain at 50 MHz to the wiring on the gate and source
 nets (about 150 fF on each gate net and 130 fF on each source net), and its
 margin moves by a degree.
