@@ -57,8 +57,9 @@ Xhelp cmc intia bp bn vcm cmfb_op_helper
 * REGULATED LOOPS
 * Both channels as in gemtap, each with the copy of gm_splitter that
 * scripts/loops_probed.py cuts open, so a probe sits between the regulator
-* output (the regulator and load drains) and the units' gates. Code 7 steers every part into integrator A, and RD with RST holds
-* both integrators in reset, so every Gm works into a closed integrator.
+* output (the regulator and load drains) and the units' gates. Code 7 steers
+* every part into integrator A, and RD with RST holds both integrators in
+* reset, so every Gm works into a closed integrator.
 * The two channels share the IF input, and each loop sees the other channel
 * there: with the Q channel left out, the I channel's loop gain at 50 MHz
 * read 11.9 against 9.5 (tt), so both stay in.

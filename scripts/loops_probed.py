@@ -16,9 +16,10 @@ import re
 import subprocess
 import sys
 
+from runlog import RunLogError, read_figures, take
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "loops.sp")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # The start-up lines of signoff's own runs, so this deck simulates alike.
 SPICEINIT = """set num_threads=1
@@ -161,23 +162,25 @@ def main():
         handle.write(SPICEINIT)
 
     result = subprocess.run(["ngspice", "-b", run], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loops.log"), "w") as handle:
+    log = os.path.join(folder, "loops.log")
+    with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"^\s*Error|interrupted", result.stdout + result.stderr, re.M)
     if failed:
-        print(f"loops_probed: ngspice failed, see {folder}/loops.log", file=sys.stderr)
+        print(f"loops_probed: ngspice failed, see {log}", file=sys.stderr)
         return 1
 
-    figures = [match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match]
-    names = {name for name, _ in figures}
-    for needed in ("gm_pm_deg", "ota_pm_deg", "cmfb_pm_deg"):
-        if needed not in names:
-            print(f"loops_probed: the deck printed no {needed}, see {folder}/loops.log", file=sys.stderr)
-            return 1
+    try:
+        figures = read_figures(log)
+        for needed in ("gm_pm_deg", "ota_pm_deg", "cmfb_pm_deg"):
+            take(figures, needed)
+    except RunLogError as error:
+        print(f"loops_probed: {error}, see {log}", file=sys.stderr)
+        return 1
     print(f"probe_fingers_gp = {moved['gp']}")
     print(f"probe_fingers_gn = {moved['gn']}")
-    for name, value in figures:
-        print(f"{name} = {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
