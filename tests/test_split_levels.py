@@ -9,8 +9,10 @@ def run(case):
     return run_script("split_levels.py", os.path.join(CASES, case))
 
 
-def test_worst_code_against_the_end_line():
-    code, figures = run("split_bowed.log")
+@pytest.mark.parametrize("case", ["split_bowed.log", "split_bowed_late.log"])
+def test_worst_code_against_the_end_line(case):
+    # the 1.2 % code comes before the 0.4 % code in one case and after it in the other
+    code, figures = run(case)
     assert code == 0
     assert figures["tap_error_pct"] == pytest.approx(1.2, abs=1e-3)
 

@@ -56,6 +56,17 @@ def walk_lines(errors_i, errors_q, full_scale=0.27, offset=0.012, skip=()):
     return lines
 
 
+def split_lines(errors, full_scale=52e-6, offset=-3e-6):
+    """Core part currents at +30 mV and -30 mV; the core's bench counts current into
+    the integrator, so code 0 reads positive. Errors are per code, in % of full scale."""
+    lines = []
+    for polarity, sign in (("pos", 1), ("neg", -1)):
+        for code in range(8):
+            level = -full_scale * ((2 * code - 7) / 7 + errors.get(code, 0.0) / 100)
+            lines.append(f"split_{polarity}_{code} = {offset + sign * level:.9e}")
+    return lines
+
+
 def write_raw(folder, name, frequency, vectors):
     """An ngspice ASCII raw file of noise densities."""
     names = ["frequency"] + list(vectors)
@@ -146,6 +157,8 @@ def main():
     write("walk_q_worse.log", walk_lines({5: -0.7}, {3: 1.5}))
     write("walk_ideal_with_offset.log", walk_lines({}, {}, offset=0.05))
     write("walk_missing.log", walk_lines({}, {}, skip={"walk_neg_q_6"}))
+    write("split_bowed.log", split_lines({2: 1.2, 5: -0.4}))
+    write("split_bowed_late.log", split_lines({2: 0.4, 5: -1.2}))
     noise_case("noise_known")
     noise_case("noise_missing_spectrum", skip_raw="noise_code5.raw")
     noise_case("noise_garbled_spectrum", garble=True)
