@@ -15,13 +15,15 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 driver driver-drawn $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn $(BENCHES)
 
 all: tone
 
 # MAIN JOB
 # The tone bench at one corner prints the I/Q pair, the gain and the power.
-tone image alias walk settle noise loops startup:
+# Every whole-circuit bench simulates the extracted core, so each target
+# builds the layout first.
+tone image alias walk settle noise loops startup: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
 
 # LAYOUT
@@ -46,17 +48,22 @@ split: layout
 # RECORDED CASES
 # Run once and recorded, outside CI. The image case runs the first two seeds,
 # the fewest that signoff sim takes.
-tone-powerup:
+tone-powerup: layout
 	signoff sim $(RECORDED) tone_powerup --corner $(CORNER) --out $(RECORDED_OUT)/tone_powerup
 
-tone-cm:
+tone-cm: layout
 	signoff sim $(RECORDED) tone_cm --corner $(CORNER) --out $(RECORDED_OUT)/tone_cm
 
-image-duty49:
+image-duty49: layout
 	signoff sim $(RECORDED) image_duty49 --corner tt --samples 2 -j $(JOBS) --out $(RECORDED_OUT)/image_duty49
 
-driver:
+driver: layout
 	signoff sim $(RECORDED) driver --corner $(CORNER) --out $(RECORDED_OUT)/driver_$(CORNER)
+
+# The tap-error row's 8 seeds at the slow cold corner, where the part drains
+# differ most.
+walk-ss-cold: layout
+	signoff sim $(CONFIG) walk --corner ss_cold --samples 8 -j $(JOBS) --out $(RECORDED_OUT)/walk_ss_cold
 
 # The driver bench again with every kit cell as extracted from its layout,
 # because signoff sim keeps the kit's netlists, which have no junction areas.
@@ -70,7 +77,7 @@ driver-drawn: driver
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.
-crossed:
+crossed: layout
 	rm -rf $(CROSSED_OUT)
 	mkdir -p $(CROSSED_OUT)
 	for bench in $(CROSSED_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
