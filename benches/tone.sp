@@ -14,41 +14,9 @@ Vsrc srcp srcn SIN(0 0.1 50e6 0 0 30)
 .control
 set num_threads=1
 tran 1n 890n
-let out_i = v(outip) - v(outin)
-let out_q = v(outqp) - v(outqn)
-
-* SAMPLES
-* Window k is read in window k + 1, 75 ns after that readout starts.
-let i_samples = vector(4)
-let q_samples = vector(4)
-let k = 1
-while k <= 4
-  let at_i = 235n + 160n * k
-  let at_q = at_i + 5n
-  meas tran i_sample_$&k find out_i at=$&at_i
-  meas tran q_sample_$&k find out_q at=$&at_q
-  let i_samples[k - 1] = i_sample_$&k
-  let q_samples[k - 1] = q_sample_$&k
-  let k = k + 1
-end
-
-* PAIR
-let i_mean = mean(i_samples)
-let q_mean = mean(q_samples)
-let magnitude = sqrt(i_mean^2 + q_mean^2)
-let spread = sqrt((i_samples - i_mean)^2 + (q_samples - q_mean)^2)
-let pair_spread_pct = 100 * vecmax(spread) / magnitude
-let gain_db = 20 * log10(magnitude / 0.1)
-
-* POWER
-* Four whole windows after the reset window. IBIAS is drawn from VDD.
-meas tran supply avg v(vdd) from=160n to=800n
-meas tran core_current avg i(vdd) from=160n to=800n
-meas tran driver_current avg i(vddd) from=160n to=800n
-let power_mw = -1000 * supply * (core_current + driver_current)
-
-print i_mean q_mean
-print gain_db pair_spread_pct power_mw
+let start = 0
+let tone = @vsrc[sin]
+.include tone_figures.inc
 .endc
 
 .end

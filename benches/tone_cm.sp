@@ -32,6 +32,7 @@ echo "source_cm_v = $&centre"
 
 tran 1n 890n
 let start = 0
+let tone = @vtonep[sin]
 .include tone_figures.inc
 meas tran cm_current avg i(vcm) from=160n to=800n
 let cm_current_ua = -1e6 * cm_current

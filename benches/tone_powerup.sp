@@ -24,6 +24,7 @@ Vsrc srcp srcn SIN(0 0.1 50e6 0 0 30)
 set num_threads=1
 tran 1n 2490n
 let start = 1600n
+let tone = @vsrc[sin]
 .include tone_figures.inc
 .endc
 

@@ -11,17 +11,25 @@ from runlog import RunLogError, main, take
 # A fit this far off a sinusoid means the samples are not a tone response
 MAX_RESIDUAL_PCT = 10.0
 
+# Two offsets and a sinusoid leave two samples to judge the residual by
+MIN_SAMPLES = 6
+
 # A perfect pair has no image, so its rejection is reported at this ceiling
 CEILING_DB = 120.0
 
 
 def fit_tone(times, samples, omega):
-    """Amplitude and phase of x = c + A cos(omega t + phase), by least squares."""
-    basis = numpy.column_stack([numpy.ones_like(times), numpy.cos(omega * times), numpy.sin(omega * times)])
-    (offset, a, b), *_ = numpy.linalg.lstsq(basis, samples, rcond=None)
+    """Amplitude and phase of x_k = c_A or c_B + A cos(omega t_k + phase), by least squares.
+
+    Samples alternate between the ping-pong integrators, so even and odd k
+    each get an offset of their own."""
+    even = (numpy.arange(len(times)) % 2 == 0).astype(float)
+    basis = numpy.column_stack([even, 1 - even, numpy.cos(omega * times), numpy.sin(omega * times)])
+    coefficients, *_ = numpy.linalg.lstsq(basis, samples, rcond=None)
+    a, b = coefficients[2:]
     amplitude = math.hypot(a, b)
     phase = math.atan2(-b, a)
-    residual = samples - basis @ numpy.array([offset, a, b])
+    residual = samples - basis @ coefficients
     rms = math.sqrt(float(numpy.mean(residual ** 2)))
     return amplitude, phase, rms
 
@@ -42,8 +50,8 @@ def measure(figures, folder):
     period = take(figures, "sample_period")
     offset_hz = take(figures, "tone_offset")
     delay = take(figures, "q_delay")
-    if count < 4:
-        raise RunLogError("a fit needs at least four samples")
+    if count < MIN_SAMPLES:
+        raise RunLogError(f"a fit needs at least {MIN_SAMPLES} samples, the run gave {count}")
     times = numpy.arange(count) * period
     in_phase = numpy.array([take(figures, f"i_sample_{k}") for k in range(count)])
     quadrature = numpy.array([take(figures, f"q_sample_{k}") for k in range(count)])
@@ -59,7 +67,17 @@ def measure(figures, folder):
 
     # Q is sampled later by the fixed offset, which the baseband removes
     difference = wrap(phase_q - phase_i - omega * delay)
-    phase_error = difference - math.copysign(math.pi / 2, difference)
+
+    # Q's taps run a quarter carrier period after I's, so a tone above the
+    # carrier leaves Q's baseband 90 degrees ahead of I's. Near -90 degrees
+    # the image sideband is received in place of the wanted one, which the
+    # rejection figure alone cannot show.
+    if difference <= 0:
+        raise RunLogError(
+            f"Q is {math.degrees(difference):.1f} deg from I at baseband where +90 is expected, "
+            "so Q does not lag I at the carrier and the image sideband is received"
+        )
+    phase_error = difference - math.pi / 2
     gain_ratio = amplitude_q / amplitude_i
     return {
         "irr_db": image_rejection_db(gain_ratio, phase_error),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Noise figure estimate of the complex output from .noise spectra weighted by the FIR."""
 
+import itertools
 import math
 import os
 import re
@@ -21,6 +22,11 @@ GRID_STEP_HZ = 50e3
 # than the paths of some sources, so referring them to the EMF there would
 # count noise that the sample never sees.
 TOP_HZ = 1e9
+
+# The tap level sets the gain from the source to the output, which moves by a
+# factor of 5.4 or more between any two of the codes. A gain within 1 % of
+# another code's at every frequency means the state was never set.
+MIN_STATE_CHANGE = 0.01
 
 # Devices whose noise is counted by the reset and readout terms instead
 INTEGRATOR = re.compile(r"\.xint[ab]\.")
@@ -133,6 +139,22 @@ def weighted(frequency, density, levels):
     return float(numpy.trapezoid(fine * window_weight(grid, levels), grid))
 
 
+def check_states_differ(states, band):
+    """Fail when two codes give the same spectra."""
+    for code in CODES:
+        if not numpy.all(states[code][1][band] > 0):
+            raise RunLogError(f"the code {code} gain from the source is not positive in the band")
+    for first, second in itertools.combinations(CODES, 2):
+        ratio = states[first][1][band] / states[second][1][band]
+        change = float(numpy.max(numpy.abs(numpy.log(ratio))))
+        if change < MIN_STATE_CHANGE:
+            raise RunLogError(
+                f"the code {first} and code {second} spectra have the same gain from the source "
+                f"(within {100 * change:.2g}%), so the tap state was not set between them "
+                "and the sources cannot be told apart"
+            )
+
+
 def read_gm(folder, frequency):
     """|Gm(f)| from the current into integrator A per volt of EMF, on the noise grid."""
     path = os.path.join(folder, "gm_spectrum.txt")
@@ -153,6 +175,8 @@ def measure(figures, folder):
     for code in CODES:
         if len(states[code][0]) != len(frequency) or not numpy.allclose(states[code][0], frequency):
             raise RunLogError("the integration spectra have different frequencies")
+    band = (frequency > 1e6) & (frequency < TOP_HZ)
+    check_states_differ(states, band)
     devices = set(states[7][2])
     missing = [name for name in SOURCE if name not in devices]
     if missing:
@@ -160,7 +184,6 @@ def measure(figures, folder):
 
     # Each source referred to the EMF at the code where its steering weighs
     # most, and summed by steering
-    band = (frequency > 1e6) & (frequency < TOP_HZ)
     emf = {kind: numpy.zeros_like(frequency) for kind in KINDS}
     source_emf = numpy.zeros_like(frequency)
     for name in sorted(devices):

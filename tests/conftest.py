@@ -15,3 +15,9 @@ def run_script(name, log):
         figure, value = line.split("=")
         figures[figure.strip()] = float(value)
     return result.returncode, figures
+
+
+def script_error(name, log):
+    """What a measurement script printed on stderr for a run log."""
+    script = os.path.join(ROOT, "scripts", name)
+    return subprocess.run([sys.executable, script, log], capture_output=True, text=True).stderr

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from conftest import CASES, run_script
+from conftest import CASES, run_script, script_error
 
 
 def run(case):
@@ -32,13 +32,34 @@ def test_known_imbalance():
     assert figures["irr_db"] == pytest.approx(expected_irr_db(1.03, 1.5), abs=0.05)
 
 
-def test_other_sideband_gives_the_same_rejection():
+def test_other_sideband_fails():
     code, figures = run("image_other_sideband.log")
+    assert code != 0
+    assert "irr_db" not in figures
+    assert "image sideband" in script_error("image_fit.py", os.path.join(CASES, "image_other_sideband.log"))
+
+
+def test_integrator_offsets_eight_samples():
+    code, figures = run("image_ab_offsets.log")
     assert code == 0
+    assert figures["gain_imbalance_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.01)
     assert figures["irr_db"] == pytest.approx(expected_irr_db(1.03, 1.5), abs=0.05)
+    assert figures["fit_residual_pct"] < 1e-3
 
 
-@pytest.mark.parametrize("case", ["image_missing_sample.log", "image_garbled.log", "image_no_tone.log", "no_such_run.log"])
+def test_integrator_offsets_six_samples():
+    code, figures = run("image_ab_offsets_six.log")
+    assert code == 0
+    assert figures["gain_imbalance_pct"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["irr_db"] == pytest.approx(expected_irr_db(0.97, -2.0), abs=0.05)
+    assert figures["fit_residual_pct"] < 1e-3
+
+
+@pytest.mark.parametrize(
+    "case", ["image_missing_sample.log", "image_garbled.log", "image_no_tone.log", "image_five_samples.log", "no_such_run.log"]
+)
 def test_bad_input_fails(case):
     code, figures = run(case)
     assert code != 0

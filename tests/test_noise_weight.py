@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from conftest import CASES, run_script
+from conftest import CASES, run_script, script_error
 
 NORMAL_CODES = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
 WINDOW = 320 / 49
@@ -44,3 +44,11 @@ def test_bad_input_fails(case):
     code, figures = run(case)
     assert code != 0
     assert "nf_db" not in figures
+
+
+def test_same_state_fails():
+    code, figures = run("noise_state_not_set")
+    assert code != 0
+    assert "nf_db" not in figures
+    message = script_error("noise_weight.py", os.path.join(CASES, "noise_state_not_set", "run.log"))
+    assert "code 4 and code 5 spectra" in message

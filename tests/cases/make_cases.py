@@ -19,10 +19,14 @@ def write(name, lines):
         log.writelines(line + "\n" for line in lines)
 
 
-def tone_lines(gain_ratio, phase_error_deg, q_sign=-1, count=8, skip=(), garble=()):
-    """I = A cos(wt + p), Q sampled DELAY later and q_sign*90 deg away, plus an output offset."""
+def tone_lines(gain_ratio, phase_error_deg, q_sign=1, count=8, offsets=None, skip=(), garble=()):
+    """I = A cos(wt + p), Q sampled DELAY later and q_sign*90 deg away, plus output offsets.
+
+    offsets are (I even, I odd, Q even, Q odd), since even and odd samples come
+    from different integrators."""
     omega = 2 * math.pi * OFFSET_HZ
     amplitude, start = 0.31, 0.7
+    i_even, i_odd, q_even, q_odd = offsets or (0.004, 0.004, -0.003, -0.003)
     lines = [
         f"sample_count = {count}",
         f"sample_period = {PERIOD:.6e}",
@@ -31,15 +35,33 @@ def tone_lines(gain_ratio, phase_error_deg, q_sign=-1, count=8, skip=(), garble=
     ]
     for k in range(count):
         t = k * PERIOD
-        i_value = 0.004 + amplitude * math.cos(omega * t + start)
+        i_value = (i_odd if k % 2 else i_even) + amplitude * math.cos(omega * t + start)
         q_phase = omega * (t + DELAY) + start + q_sign * math.pi / 2 + math.radians(phase_error_deg)
-        q_value = -0.003 + gain_ratio * amplitude * math.cos(q_phase)
+        q_value = (q_odd if k % 2 else q_even) + gain_ratio * amplitude * math.cos(q_phase)
         for channel, value in (("i", i_value), ("q", q_value)):
             name = f"{channel}_sample_{k}"
             if name in skip:
                 continue
             text = "1.2.3" if name in garble else f"{value:.9e}"
             lines.append(f"{name:<20}=  {text}")
+    return lines
+
+
+def pair_lines(angle_deg, magnitude=0.31, window_phase_deg=30.0, skip=(), garble=()):
+    """The tone bench's DC pair at this angle, with the timing that it prints."""
+    figures = {
+        "i_mean": magnitude * math.cos(math.radians(angle_deg)),
+        "q_mean": magnitude * math.sin(math.radians(angle_deg)),
+        "tone_hz": 50e6,
+        "window_phase_deg": window_phase_deg,
+        "q_delay": DELAY,
+    }
+    lines = []
+    for name, value in figures.items():
+        if name in skip:
+            continue
+        text = "-0.2.8" if name in garble else f"{value:.9e}"
+        lines.append(f"{name} = {text}")
     return lines
 
 
@@ -90,12 +112,13 @@ def write_raw(folder, name, frequency, vectors):
 NORMAL_CODES = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
 
 
-def noise_case(name, skip_raw=None, garble=False, skip_figure=None, skip_gm=False):
+def noise_case(name, skip_raw=None, garble=False, skip_figure=None, skip_gm=False, same_as=None):
     """Source, Gm, unit, return and integrator noise of known sizes.
 
     The Gm device, the unit of the 2-unit part and the return each make the
     source's own EMF-referred noise before their steering. Reset is one
-    source unit and readout two.
+    source unit and readout two. same_as maps a code to the code whose state
+    its spectrum repeats, as when a state was never set.
     """
     folder = os.path.join(HERE, name)
     os.makedirs(folder, exist_ok=True)
@@ -103,9 +126,10 @@ def noise_case(name, skip_raw=None, garble=False, skip_figure=None, skip_gm=Fals
     emf = 4 * 1.380649e-23 * 300 * 100
     gm_over_cs = 0.91e-3 / 16e-12
     for code in (7, 4, 5):
-        level = (2 * code - 7) / 7
-        carrier = 1 if code & 4 else -1
-        unit = (1 if code & 2 else -1) - level
+        state = (same_as or {}).get(code, code)
+        level = (2 * state - 7) / 7
+        carrier = 1 if state & 4 else -1
+        unit = (1 if state & 2 else -1) - level
         seven = [gm_over_cs / (2 * math.pi * f) for f in frequency]
         vectors = {
             "rsrcp": [abs(level) * math.sqrt(emf / 2) * g for g in seven],
@@ -149,10 +173,23 @@ def noise_case(name, skip_raw=None, garble=False, skip_figure=None, skip_gm=Fals
 def main():
     write("image_ideal.log", tone_lines(1.0, 0.0))
     write("image_imbalanced.log", tone_lines(1.03, 1.5))
-    write("image_other_sideband.log", tone_lines(1.03, 1.5, q_sign=1))
+    write("image_other_sideband.log", tone_lines(1.03, 1.5, q_sign=-1))
+    write("image_ab_offsets.log", tone_lines(1.03, 1.5, offsets=(0.004, -0.011, -0.003, 0.009)))
+    write("image_ab_offsets_six.log", tone_lines(0.97, -2.0, count=6, offsets=(-0.012, 0.005, 0.008, -0.006)))
+    write("image_five_samples.log", tone_lines(1.0, 0.0, count=5))
     write("image_missing_sample.log", tone_lines(1.0, 0.0, skip={"q_sample_5"}))
     write("image_garbled.log", tone_lines(1.0, 0.0, garble={"i_sample_2"}))
     write("image_no_tone.log", tone_lines(0.0, 0.0))
+    write("tone_pair_late.log", pair_lines(-22.8))
+    write("tone_pair_early.log", pair_lines(-41.5))
+    write("tone_pair_powerup.log", pair_lines(-22.8, window_phase_deg=28830.0))
+    write("tone_pair_reversed.log", pair_lines(22.8))
+    write("tone_pair_reversed_i_inverted.log", pair_lines(22.8 - 180))
+    write("tone_pair_inverted.log", pair_lines(-22.8 + 180))
+    write("tone_pair_no_phase.log", pair_lines(-22.8, skip={"window_phase_deg"}))
+    write("tone_pair_garbled.log", pair_lines(-22.8, garble={"q_mean"}))
+    write("tone_pair_zero.log", pair_lines(-22.8, magnitude=0.0))
+    write("tone_pair_phase_zero.log", pair_lines(0.0, window_phase_deg=0.0))
     write("walk_i_worse.log", walk_lines({3: 1.5}, {5: -0.7}))
     write("walk_q_worse.log", walk_lines({5: -0.7}, {3: 1.5}))
     write("walk_ideal_with_offset.log", walk_lines({}, {}, offset=0.05))
@@ -164,6 +201,7 @@ def main():
     noise_case("noise_garbled_spectrum", garble=True)
     noise_case("noise_missing_readout", skip_figure="readout_v2")
     noise_case("noise_missing_gm", skip_gm=True)
+    noise_case("noise_state_not_set", same_as={5: 4})
 
 
 if __name__ == "__main__":
