@@ -13,7 +13,7 @@ Vcm cm_drive 0 DC 0
 Rcm cm_drive centre 1T
 
 .save v(outip) v(outin) v(outqp) v(outqn) i(vdd) i(vddd) v(vdd) i(vcm)
-.save v(xdut.xi.xgm.xp.vs) v(xdut.xi.xgm.xn.vs) v(xdut.xq.xgm.xp.vs) v(xdut.xq.xgm.xn.vs)
+.save v(inp) v(inn)
 
 * SOLVER
 .options klu
@@ -22,8 +22,11 @@ Rcm cm_drive centre 1T
 set num_threads=1
 
 * SOURCE NODE VOLTAGE
+* The floating source carries no DC current, so the pins sit at the mean of
+* the four source nodes behind the input resistors. The pins are read because
+* the extracted core has no hierarchical names inside.
 op
-let vs = (v(xdut.xi.xgm.xp.vs) + v(xdut.xi.xgm.xn.vs) + v(xdut.xq.xgm.xp.vs) + v(xdut.xq.xgm.xn.vs))/4
+let vs = (v(inp) + v(inn))/2
 let centre = vs + 5m
 alter vcm dc = $&centre
 alter rcm = 1m
