@@ -15,7 +15,7 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 Xbias ibias vcm retp retn retqp retqn gmi gmq intia intib intqa intqb vdd 0 bias
 Xgm inp inn d4p d2p d1p d4n d2n d1n gmi vdd 0 gm_splitter
-Xsteer d4p d2p d1p d4n d2n d1n retp retn hold hold hold hold
+Xsteer d4p d2p d1p d4n d2n d1n retp retn ap an bp bn
 + s4a c4a s2a c2a s1a c1a s4b c4b s2b c2b s1b c1b rsa_b rca_b rsb_b rcb_b vdd 0 steer
 Cw_d4p d4p 0 30f
 Cw_d2p d2p 0 30f
@@ -25,14 +25,27 @@ Cw_d2n d2n 0 30f
 Cw_d1n d1n 0 30f
 
 * INTEGRATOR INPUTS
-* The OTAs' virtual ground is stood in for by a source at Vcm. It takes the
-* parts, the returns and the Q side's returns.
+* The OTAs' virtual ground is stood in for by sources at Vcm. Each steering
+* output has its own, so that the charge that steer injects is read apart
+* from the readout and reset gates, which Vhold takes with the Q side's
+* returns.
 Vhold hold 0 {0.55 * vdd}
+Vap ap 0 {0.55 * vdd}
+Van an 0 {0.55 * vdd}
+Vbp bp 0 {0.55 * vdd}
+Vbn bn 0 {0.55 * vdd}
 Vretq retqp retqn 0
 Rretq retqn hold 1
 
 * BIAS LOADS
-Xgmq gmq pbiasq vdd 0 gm_bias
+* The Q side's IBN diode with its degeneration, as in the core. The drawn core
+* is a flat cell, so its bias part can't be instanced alone.
+XMgmq gmq gmq gmq_degen1 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrgmq1 gmq_degen1 gmq_degen2 0 sky130_fd_pr__res_high_po_2p85 l=16.3
+Xrgmq2 gmq_degen2 gmq_degen3 0 sky130_fd_pr__res_high_po_2p85 l=16.3
+Xrgmq3 gmq_degen3 gmq_degen4 0 sky130_fd_pr__res_high_po_2p85 l=16.3
+Xrgmq4 gmq_degen4 gmq_degen5 0 sky130_fd_pr__res_high_po_2p85 l=16.3
+Xrgmq5 gmq_degen5 0 0 sky130_fd_pr__res_high_po_2p85 l=16.3
 XMia intia intia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib intib intib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqa intqa intqa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,7 +79,7 @@ Rrst rst_drive rst 50
 
 .save v(s4a) v(c4a) v(s2a) v(c2a) v(s1a) v(c1a) v(s4b) v(c4b) v(s2b) v(c2b) v(s1b) v(c1b)
 + v(rsa_b) v(rca_b) v(rsb_b) v(rcb_b) v(rda_b) v(rdb_b) v(rsta) v(rsta_b) v(rstb) v(rstb_b)
-+ v(d4p) v(d2p) v(d1p) v(d4n) v(d2n) v(d1n) v(vdd)
++ v(d4p) v(d2p) v(d1p) v(d4n) v(d2n) v(d1n) v(vdd) i(vap) i(van) i(vbp) i(vbn)
 
 .options klu
 
@@ -216,6 +229,50 @@ meas tran lag_reset_on when v(rsta)=half rise=1 from=395n to=420n
 let idle_gap_lead_ps = 1e12 * (lead_reset_on - lead_read_off)
 let idle_gap_lag_ps = 1e12 * (lag_reset_on - lag_read_off)
 print idle_gap_lead_ps idle_gap_lag_ps
+
+* CHARGE INTO THE INTEGRATOR INPUTS
+* At each change the current into the steering outputs is integrated from
+* 0.5 ns before it to 9 ns after, less its settled value over the same time,
+* taken in the last 1.5 ns before the next change. The source is at rest, so
+* the parts' quiescent currents stay put and only the charge that the edges
+* inject is left. The common mode is the sum of the four outputs, so a SEL
+* change that moves every part to the other integrator injects no charge of
+* its own. The difference is taken on each integrator.
+let total = i(vap) + i(van) + i(vbp) + i(vbn)
+let difference_a = i(vap) - i(van)
+let difference_b = i(vbp) - i(vbn)
+let tap_cm = 0
+let tap_difference = 0
+let sel_cm = 0
+let sel_difference = 0
+let change = 0
+while change < 33
+  let start = 159.5n + 10n * change
+  let stop = 169n + 10n * change
+  let settle_start = 167.5n + 10n * change
+  let charge = vector(3)
+  let index = 0
+  foreach current total difference_a difference_b
+    meas tran flow integ $current from=$&start to=$&stop
+    meas tran settled avg $current from=$&settle_start to=$&stop
+    let charge[index] = 1e15 * abs(flow - settled * (stop - start))
+    let index = index + 1
+  end
+  let difference = max(charge[1], charge[2])
+  if (change = 0) | (change = 16) | (change = 32)
+    let sel_cm = max(sel_cm, charge[0])
+    let sel_difference = max(sel_difference, difference)
+  else
+    let tap_cm = max(tap_cm, charge[0])
+    let tap_difference = max(tap_difference, difference)
+  end
+  let change = change + 1
+end
+let inject_tap_cm_fc = tap_cm
+let inject_tap_diff_fc = tap_difference
+let inject_sel_cm_fc = sel_cm
+let inject_sel_diff_fc = sel_difference
+print inject_tap_cm_fc inject_tap_diff_fc inject_sel_cm_fc inject_sel_diff_fc
 
 * END OF THE START-UP RESET
 meas tran start_release when v(rsta)=half fall=1 from=160n to=170n
