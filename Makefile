@@ -60,7 +60,7 @@ driver:
 
 # The driver bench again with every kit cell as extracted from its layout,
 # because signoff sim keeps the kit's netlists, which have no junction areas.
-KIT_CELLS := inv_1 inv_2 inv_4 nand2_1 nor2_1 a22o_2 o22a_2 o221ai_1
+KIT_CELLS := inv_1 inv_2 inv_4 nand2_1 nor2_1 a22o_1 a22o_2 a22o_4 o22a_2 o221ai_1
 driver-drawn: driver
 	for cell in $(KIT_CELLS); do signoff extract $(RECORDED) sky130_fd_sc_hd__$$cell || exit 1; done
 	$(PYTHON) scripts/drawn_cells.py $(RECORDED_OUT)/driver_$(CORNER)/spec/driver/$(CORNER) build/extracted \

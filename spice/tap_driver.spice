@@ -12,8 +12,8 @@ Xtap2_1 TAP2 VSS VSS VDDD VDDD tap2_bar sky130_fd_sc_hd__inv_2
 Xtap2_2 tap2_bar VSS VSS VDDD VDDD tap2_true sky130_fd_sc_hd__inv_2
 Xtap2_3 tap2_true VSS VSS VDDD VDDD tap2_stage3 sky130_fd_sc_hd__inv_1
 Xtap2_4 tap2_stage3 VSS VSS VDDD VDDD tap2_stage4 sky130_fd_sc_hd__inv_1
-Xtap2_5 tap2_stage4 VSS VSS VDDD VDDD tap2_bar_late sky130_fd_sc_hd__inv_2
-Xtap2_6 tap2_bar_late VSS VSS VDDD VDDD tap2_true_late sky130_fd_sc_hd__inv_2
+Xtap2_5 tap2_stage4 VSS VSS VDDD VDDD tap2_bar_late sky130_fd_sc_hd__inv_1
+Xtap2_6 tap2_bar_late VSS VSS VDDD VDDD tap2_true_late sky130_fd_sc_hd__inv_1
 
 Xtap1_1 TAP1 VSS VSS VDDD VDDD tap1_bar sky130_fd_sc_hd__inv_1
 Xtap1_2 tap1_bar VSS VSS VDDD VDDD tap1_true sky130_fd_sc_hd__inv_1
@@ -36,8 +36,8 @@ Xsel_1 SEL VSS VSS VDDD VDDD sel_bar sky130_fd_sc_hd__inv_4
 Xsel_2 sel_bar VSS VSS VDDD VDDD sel_true sky130_fd_sc_hd__inv_4
 Xsel_3 sel_true VSS VSS VDDD VDDD sel_stage3 sky130_fd_sc_hd__inv_1
 Xsel_4 sel_stage3 VSS VSS VDDD VDDD sel_stage4 sky130_fd_sc_hd__inv_1
-Xsel_5 sel_stage4 VSS VSS VDDD VDDD sel_bar_late sky130_fd_sc_hd__inv_2
-Xsel_6 sel_bar_late VSS VSS VDDD VDDD sel_true_late sky130_fd_sc_hd__inv_2
+Xsel_5 sel_stage4 VSS VSS VDDD VDDD sel_bar_late sky130_fd_sc_hd__inv_1
+Xsel_6 sel_bar_late VSS VSS VDDD VDDD sel_true_late sky130_fd_sc_hd__inv_1
 
 Xrd_1 RD VSS VSS VDDD VDDD rd_bar sky130_fd_sc_hd__inv_1
 Xrd_2 rd_bar VSS VSS VDDD VDDD rd_true sky130_fd_sc_hd__inv_1
@@ -51,20 +51,22 @@ Xclk_1 CLK VSS VSS VDDD VDDD clk_bar sky130_fd_sc_hd__inv_1
 Xclk_2 clk_bar VSS VSS VDDD VDDD clk_true sky130_fd_sc_hd__inv_1
 
 * PART GATES
-Xs4a sel_true tap2_true sel_true_late tap2_true_late VSS VSS VDDD VDDD S4A sky130_fd_sc_hd__a22o_2
-Xc4a sel_true tap2_bar sel_true_late tap2_bar_late VSS VSS VDDD VDDD C4A sky130_fd_sc_hd__a22o_2
-Xs4b sel_bar tap2_true sel_bar_late tap2_true_late VSS VSS VDDD VDDD S4B sky130_fd_sc_hd__a22o_2
-Xc4b sel_bar tap2_bar sel_bar_late tap2_bar_late VSS VSS VDDD VDDD C4B sky130_fd_sc_hd__a22o_2
+* A part gate drives one steering switch per unit on each side, so the 4-unit
+* gates are a22o_4 and the 1-unit gates a22o_1.
+Xs4a sel_true tap2_true sel_true_late tap2_true_late VSS VSS VDDD VDDD S4A sky130_fd_sc_hd__a22o_4
+Xc4a sel_true tap2_bar sel_true_late tap2_bar_late VSS VSS VDDD VDDD C4A sky130_fd_sc_hd__a22o_4
+Xs4b sel_bar tap2_true sel_bar_late tap2_true_late VSS VSS VDDD VDDD S4B sky130_fd_sc_hd__a22o_4
+Xc4b sel_bar tap2_bar sel_bar_late tap2_bar_late VSS VSS VDDD VDDD C4B sky130_fd_sc_hd__a22o_4
 
 Xs2a sel_true tap1_true sel_true_late tap1_true_late VSS VSS VDDD VDDD S2A sky130_fd_sc_hd__a22o_2
 Xc2a sel_true tap1_bar sel_true_late tap1_bar_late VSS VSS VDDD VDDD C2A sky130_fd_sc_hd__a22o_2
 Xs2b sel_bar tap1_true sel_bar_late tap1_true_late VSS VSS VDDD VDDD S2B sky130_fd_sc_hd__a22o_2
 Xc2b sel_bar tap1_bar sel_bar_late tap1_bar_late VSS VSS VDDD VDDD C2B sky130_fd_sc_hd__a22o_2
 
-Xs1a sel_true tap0_true sel_true_late tap0_true_late VSS VSS VDDD VDDD S1A sky130_fd_sc_hd__a22o_2
-Xc1a sel_true tap0_bar sel_true_late tap0_bar_late VSS VSS VDDD VDDD C1A sky130_fd_sc_hd__a22o_2
-Xs1b sel_bar tap0_true sel_bar_late tap0_true_late VSS VSS VDDD VDDD S1B sky130_fd_sc_hd__a22o_2
-Xc1b sel_bar tap0_bar sel_bar_late tap0_bar_late VSS VSS VDDD VDDD C1B sky130_fd_sc_hd__a22o_2
+Xs1a sel_true tap0_true sel_true_late tap0_true_late VSS VSS VDDD VDDD S1A sky130_fd_sc_hd__a22o_1
+Xc1a sel_true tap0_bar sel_true_late tap0_bar_late VSS VSS VDDD VDDD C1A sky130_fd_sc_hd__a22o_1
+Xs1b sel_bar tap0_true sel_bar_late tap0_true_late VSS VSS VDDD VDDD S1B sky130_fd_sc_hd__a22o_1
+Xc1b sel_bar tap0_bar sel_bar_late tap0_bar_late VSS VSS VDDD VDDD C1B sky130_fd_sc_hd__a22o_1
 
 * RETURN GATES
 Xrsa sel_bar tap2_bar sel_bar_late tap2_bar_late VSS VSS VDDD VDDD RSA_B sky130_fd_sc_hd__o22a_2
