@@ -29,9 +29,10 @@ Xtap0_4 tap0_stage3 VSS VSS VDDD VDDD tap0_stage4 sky130_fd_sc_hd__inv_1
 Xtap0_5 tap0_stage4 VSS VSS VDDD VDDD tap0_bar_late sky130_fd_sc_hd__inv_1
 Xtap0_6 tap0_bar_late VSS VSS VDDD VDDD tap0_true_late sky130_fd_sc_hd__inv_1
 
-* SEL fans out to ten inputs. Its loaded stages are inv_4 so that it keeps
+* SEL fans out to ten inputs. Its early stages are inv_4 so that it keeps
 * pace with the tap chains, because a slow SEL eats the overlap at a window
-* edge.
+* edge. The late stages of SEL and TAP2 are inv_1, because at ff_cold the
+* old 4-unit gate otherwise breaks before the new one is made at a window edge.
 Xsel_1 SEL VSS VSS VDDD VDDD sel_bar sky130_fd_sc_hd__inv_4
 Xsel_2 sel_bar VSS VSS VDDD VDDD sel_true sky130_fd_sc_hd__inv_4
 Xsel_3 sel_true VSS VSS VDDD VDDD sel_stage3 sky130_fd_sc_hd__inv_1
