@@ -16,8 +16,8 @@ NORMAL_CODES = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
 MODES = ("normal", "walk", "settle", "plus")
 
 STANDARD_SET = {
-    "normal": 10,
-    "walk": 9,
+    "normal": 12,
+    "walk": 18,
     "settle": 4,
     "plus": 4,
 }
@@ -194,7 +194,7 @@ def main(argv=None):
     parser.add_argument("--ramp-ps", type=int, default=0,
                         help="supply ramp from zero in ps, which every high level follows")
     parser.add_argument("--standard", metavar="DIR",
-                        help="write the standard set (normal 10, walk 9, settle 4, plus 4) into DIR")
+                        help="write the standard set (normal 12, walk 18, settle 4, plus 4) into DIR")
     args = parser.parse_args(argv)
 
     if args.standard:

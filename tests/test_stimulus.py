@@ -126,6 +126,25 @@ def test_walk_holds_one_code_per_window():
             assert code(sources, "i", clock_time(window, clock)) == (window - 1) % 8
 
 
+def test_standard_walk_repeats_every_code_on_its_own_integrator():
+    sources = read_sources(stimulus.generate("walk", stimulus.STANDARD_SET["walk"]))
+    for level in range(8):
+        positive = level + 1
+        negative = 17 if level == 0 else 9 + level
+        for window in (positive, negative):
+            assert code(sources, "i", clock_time(window, 9)) == level
+            assert code(sources, "q", clock_time(window, 9, 11e-9)) == level
+        assert value(sources["seli"], clock_time(positive, 9)) == value(sources["seli"], clock_time(negative, 9))
+    # Window 17 is read out in window 18.
+    assert value(sources["rdq"], clock_time(18, 7, 9e-9)) == VDD
+
+
+def test_standard_normal_reads_out_window_eleven():
+    sources = read_sources(stimulus.generate("normal", stimulus.STANDARD_SET["normal"]))
+    assert value(sources["rdq"], clock_time(12, 7, 9e-9)) == VDD
+    assert value(sources["seli"], clock_time(11, 3)) == VDD
+
+
 def test_settle_and_plus():
     settle = read_sources(stimulus.generate("settle", 4))
     plus = read_sources(stimulus.generate("plus", 4))
