@@ -169,7 +169,8 @@ Both walks in one transient
    -30 mV in windows 9 to 16. The input step then fell inside the last 5 ns
    of the Q channel's window 8 (or the first 5 ns of the I channel's window 9,
    whichever edge it was placed on), and the tap error read 2.4 % instead of
-   1 %. The walk bench runs two transients of the same sample again.
+   1 %. The walk bench ran two transients of the same sample again, until
+   a discarded window was put at the DC step (Cost of sign-off, third round).
 
 Gain at the edge of its window at ss_hot
    With Cs = 16 pF the tone bench gave 9.46 dB at tt, 7.09 dB at ss_hot and
@@ -496,3 +497,64 @@ Image stretch goal met, then lost, with the draws
    draws, and the worst of 16 moves by several dB with that alone. The 30 dB
    row holds by 8.6 dB, and the stretch goal stands in signoff/pending with
    the later figure.
+
+Equal current density
+---------------------
+
+These entries come from the cure of the tap error at the slow cold corner and
+from the checks that came with it.
+
+Tap levels pulled in at ss_cold
+   At ss_cold the 24 equal steering switches passed the 4-unit part's current
+   at four times the current density of the 1-unit part's, near saturation,
+   so their gate-source voltages differed by about n VT ln 4 and the 4-unit
+   drain sat about 50 mV below the 1-unit drain. The units' output resistance
+   turned that into a share error that pulled the +/-1/8 levels in at every
+   seed (code 3 at -0.876 of an eighth in the worst seed). The whole-circuit
+   walk at ss_cold read 0.93 to 1.91 % over 8 seeds (`make walk-ss-cold` on
+   commit cb6e56d, recorded runs) and the core alone 1.60 %. Each part now
+   passes through one 6 um switch per unit, so every switch carries one
+   unit's current. The core alone reads 0.60, 0.76, 0.51 and 0.76 % at tt,
+   ss_cold, ss_hot and ff_cold (8 seeds at 1.62 V each, `signoff run
+   signoff/gemtap_core.toml`), against 0.77, 1.60, 0.97 and 0.87 %.
+   The whole-circuit walk at ss_cold now reads 0.51 to 1.01 % over the same
+   8 seeds with the same deck, and 0.51 to 0.98 % with the walk in one
+   transient (recorded runs). The switches stay equal-sized, and each is an
+   instance of its own with its own mismatch draw.
+
+Driver bench lost with the extracted core
+   The driver bench took the Q side's bias load from the schematic's gm_bias,
+   which the flat extracted core no longer has, so the deck stopped at its
+   first line. The deck now draws the Q side's IBN diode and its degeneration
+   itself, and steer's four outputs have their own sources, whose charge at
+   each edge it prints.
+
+4-unit gates too slow with the cure
+   With one switch per unit the 4-unit part's gates carry twice their former
+   load. On a22o_2 the worst make-before-break overlap fell to -86.9 ps at
+   tt and -89.2 ps at ff_cold, and the part drain dipped 138 and 145 mV.
+   The 4-unit gates are a22o_4 and the 1-unit gates, at half the load,
+   a22o_1.
+
+Window edge at ff_cold
+   With the part-gate cells resized, ff_cold still read -1.4 ps. At a window
+   edge the new S4A waited for the heavily loaded sel_true while the old C4B
+   broke on the fast tap2_bar_late. The late stages of SEL and TAP2 are now
+   inv_1, which gives 2.6 ps at ff_cold and 26.8 ps at tt and saves 8
+   transistors. TAP2's early stages as inv_4 made it worse (-3.7 ps at
+   ff_cold) and were dropped.
+
+Sideband sign of the image fit's test cases
+   The image fit took the nearest of +/-90 degrees between the I and Q
+   phases, so its test cases could put the wanted sideband at -90 degrees
+   and still pass. A run at tt (1.8 V, 27 C, no mismatch draw) reads +89.94
+   degrees after the 5 ns offset is removed, because Q's taps run 5 ns
+   after I's. The fit now fails when the difference is not positive, and the
+   cases were rewritten with the wanted sideband at +90 degrees.
+
+Recorded tone_cm run stopped by the extracted core
+   benches/tone_cm.sp found the source nodes through the schematic's names
+   inside gm_splitter, which the extracted core does not have, so `make
+   tone-cm` stopped at its operating point. The deck now reads the mean of
+   the source nodes at the input pins, where the floating source carries no
+   DC current.

@@ -79,6 +79,40 @@ degrees, so 100 ps of duty error cost about 1.8 degrees, which matches the
 40 dB stretch goal does not, which is why the clock's duty cycle is a
 stated requirement.
 
+Tap error at ss_cold
+--------------------
+
+`make walk-ss-cold` runs the whole-circuit walk at ss_cold (1.62 V, -40 C)
+for the tap-error row's 8 seeds, on the extracted core. The row itself runs
+at tt, and ss_cold is where the part drains differ most. Before the cure the
+circuit was that of commit 9667775 (24 equal switches). After it the circuit
+is that of commit 842cfc9 (one switch per unit), first with the same walk
+deck, which runs the two polarities as two transients, and then on commit
+3400a5b with the walk in one transient. The level of code 3 is in eighths of
+the I channel's own +7/8 level, and -1 is ideal.
+
+======  ==========  ========  ==========  ========  ==============
+Seed    Before (%)  Code 3 I  After (%)   Code 3 I  One transient
+                                                    (%)
+======  ==========  ========  ==========  ========  ==============
+1       0.940       -0.936    0.542       -1.014    0.536
+2       1.490       -0.976    0.731       -1.038    0.729
+3       1.121       -0.929    0.514       -0.996    0.511
+4       1.497       -0.970    0.671       -1.028    0.665
+5       1.914       -0.876    1.010       -0.938    0.979
+6       1.308       -0.916    0.518       -0.981    0.529
+7       1.299       -0.922    0.761       -0.985    0.786
+8       0.930       -0.942    0.662       -0.994    0.688
+======  ==========  ========  ==========  ========  ==============
+
+Before the cure the +/-1/8 levels were pulled in at every seed, and the
+worst seed read 1.91 %, 0.09 points inside the specification's 2 %. With one
+switch per unit the worst seed reads 1.01 %, and the I channel's code-3 level
+spans -0.94 to -1.04 of an eighth over the seeds, against -0.88 to -0.98
+before. The walk in one transient, with a discarded window at the DC step,
+reads 0.51 to 0.98 % and differs from the two-transient deck by 0.031 points
+at most (seed 5), under a tenth of the 0.99 points of margin.
+
 Tap driver
 ----------
 
@@ -116,6 +150,38 @@ which is an open item.
 The driver before the reset filter read 1612 mV (tt) and 1953 mV (ff_cold)
 on the integrating side's reset gates with RST 300 ps ahead, and its idle
 side turned reset on 935 ps before its readout was off.
+
+The cure of the tap error puts twice the gate load on the 4-unit part's
+gates and half on the 1-unit part's, so the driver bench was run again at
+the four locked corners with the kit's netlists. Before is commit c8fb164
+(24 equal switches, a22o_2 part gates, with the bench repaired for the
+extracted core and the injected charge added), after is commit 2f5a271 (one
+switch per unit, a22o_4 and a22o_1 part gates, inv_1 late stages on SEL and
+TAP2). The charges are the worst at tap changes and at SEL changes, summed
+over the four integrator inputs (common mode) and taken between the two
+inputs of one integrator (difference), in fC.
+
+=================  =======  ======  =====  ============  ===========  ===========
+Run                Overlap  Return  Dip    Glitch        Tap charge   SEL charge
+                                           lead / lag    cm / diff    cm / diff
+=================  =======  ======  =====  ============  ===========  ===========
+tt, before         10.8     38.4    85.1   0.55 / 0.49   0.87 / 0.14  0.85 / 0.10
+tt, after          26.8     127.5   84.4   0.55 / 0.49   0.69 / 0.50  0.09 / 0.24
+ss_cold, before    22.9     4.0     74.1   0.30 / 0.26   0.33 / 0.30  0.67 / 0.09
+ss_cold, after     29.9     145.6   74.1   0.30 / 0.26   0.38 / 0.41  0.17 / 0.22
+ss_hot, before     18.6     38.3    81.2   0.42 / 0.40   0.26 / 0.19  0.70 / 0.08
+ss_hot, after      44.2     173.2   75.5   0.42 / 0.39   0.66 / 0.43  0.16 / 0.26
+ff_cold, before    1.5      52.0    88.4   0.56 / 0.49   2.05 / 0.43  2.03 / 0.25
+ff_cold, after     2.6      114.0   100.1  0.56 / 0.49   2.15 / 0.70  2.37 / 0.08
+=================  =======  ======  =====  ============  ===========  ===========
+
+Make-before-break holds at the four corners, with 2.6 ps at ff_cold the
+closest. The idle gaps did not move (393, 743, 626 and 269 ps). The charge
+between an integrator's inputs at a tap change rises to 0.41 to 0.70 fC,
+about 25 uV on 27.5 pF at each change. A walk window holds one code, so the
+levels see such a charge only at the window's edges, and in normal operation
+it repeats in every window as part of the output offset. The drawn-cell runs
+(`make driver-drawn`) were not repeated after the cure.
 
 Time step
 ---------
