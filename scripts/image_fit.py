@@ -11,8 +11,10 @@ from runlog import RunLogError, main, take
 # A fit this far off a sinusoid means the samples are not a tone response
 MAX_RESIDUAL_PCT = 10.0
 
-# Two offsets and a sinusoid leave two samples to judge the residual by
-MIN_SAMPLES = 6
+# One whole baseband cycle. Over fewer samples the A/B gain difference is no
+# longer orthogonal to the tone, and 6 samples moved the rejection by up to
+# 3 dB in a refit of the 16 seed and temperature cases.
+MIN_SAMPLES = 8
 
 # A perfect pair has no image, so its rejection is reported at this ceiling
 CEILING_DB = 120.0

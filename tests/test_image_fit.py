@@ -48,8 +48,8 @@ def test_integrator_offsets_eight_samples():
     assert figures["fit_residual_pct"] < 1e-3
 
 
-def test_integrator_offsets_six_samples():
-    code, figures = run("image_ab_offsets_six.log")
+def test_integrator_offsets_low_side():
+    code, figures = run("image_ab_offsets_low.log")
     assert code == 0
     assert figures["gain_imbalance_pct"] == pytest.approx(-3.0, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(-2.0, abs=0.01)
@@ -58,7 +58,8 @@ def test_integrator_offsets_six_samples():
 
 
 @pytest.mark.parametrize(
-    "case", ["image_missing_sample.log", "image_garbled.log", "image_no_tone.log", "image_five_samples.log", "no_such_run.log"]
+    "case", ["image_missing_sample.log", "image_garbled.log", "image_no_tone.log", "image_five_samples.log",
+     "image_ab_offsets_six.log", "no_such_run.log"]
 )
 def test_bad_input_fails(case):
     code, figures = run(case)

@@ -175,6 +175,7 @@ def main():
     write("image_imbalanced.log", tone_lines(1.03, 1.5))
     write("image_other_sideband.log", tone_lines(1.03, 1.5, q_sign=-1))
     write("image_ab_offsets.log", tone_lines(1.03, 1.5, offsets=(0.004, -0.011, -0.003, 0.009)))
+    write("image_ab_offsets_low.log", tone_lines(0.97, -2.0, offsets=(-0.012, 0.005, 0.008, -0.006)))
     write("image_ab_offsets_six.log", tone_lines(0.97, -2.0, count=6, offsets=(-0.012, 0.005, 0.008, -0.006)))
     write("image_five_samples.log", tone_lines(1.0, 0.0, count=5))
     write("image_missing_sample.log", tone_lines(1.0, 0.0, skip={"q_sample_5"}))
