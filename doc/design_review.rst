@@ -263,3 +263,144 @@ Review of the first circuit
        row, which runs once. The drawn core uses wide fingers, 45
        transistors a core against 81 in its first layout.
      - Met in the CI run of 065d21d: 175.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (README run times), with the extracted core in every whole-circuit run. The CI run of 2b23770, with the same figures, summed to 173.3 minutes, and those of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, to 174.2 and 162.8, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
+
+Review of the drawn core and its revision
+-----------------------------------------
+
+The drawn core was reviewed by reading the landed circuit and by simulating
+the case that looked weakest, and the plan's revision was reviewed once more.
+Rows 21 to 28 come from the first of these reviews and rows 29 to 33 from the
+second. Where the part is not built yet, the row names the item of
+signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+
+   * - 21
+     - The tap-error row ran its seeds at tt alone. At ss_cold the equal
+       switches held the 4-unit drain about 50 mV below the 1-unit drain, and
+       the whole-circuit walk read 0.93 to 1.91 % over 8 seeds, 0.09 points
+       inside the limit.
+     - high
+     - Equal current density: each part passes through one 6 um switch per
+       unit, 56 equal switches a channel, each its own instance with its own
+       mismatch draw. The 4-unit part gates are a22o_4 and the 1-unit gates
+       a22o_1. The core's row runs 8 seeds at 1.62 V at every locked corner.
+     - gemtap_core tap_error in CI: 0.60, 0.76, 0.51 and
+       0.76 % at tt, ss_cold, ss_hot and ff_cold (CI run of 6133868), against
+       0.77, 1.60, 0.97 and 0.87 % before. `make walk-ss-cold` (recorded
+       runs): the worst of 8 seeds
+       read 1.91 % before and 1.01 % after with the same deck, and 0.98 % with
+       the walk in one transient. The row at tt reads 0.73 % (CI run of
+       6133868).
+   * - 22
+     - The sign-off ran at 175 of its 180 CPU-minutes, with retime, the
+       model and the logic still to come.
+     - high
+     - alias in one transient (about 10 % less CPU), walk in one transient
+       with a discarded window at the DC step (about 3 % fewer iterations).
+       A 6-sample image fit was tried and not used (row 33). Retime, the
+       model and the flow are not built yet (iq_retiming, model, sequencer
+       in signoff/pending).
+     - CI run of 6133868: 74.1 CPU-minutes and 10 minutes on 8 cores (README
+       run times). The benches that did not change ran 1.9 to 2.6 times
+       faster than in the CI run of 065d21d, so most of the fall from 175
+       minutes is the host, not the work (doc/run_times.rst)
+   * - 23
+     - The image fit took the nearest of +/-90 degrees, so a pair with Q
+       ahead of I passed. noise_weight.py never checked that its states
+       differ. Storage cells ahead of tap_driver would leave the DC benches'
+       states undefined.
+     - high
+     - image_fit.py fails unless Q lags I (+89.94 degrees at tt after the
+       5 ns offset is removed). scripts/tone_sideband.py fails the tone run
+       unless the pair's angle is within 30 degrees of the angle that the
+       bench's own timing gives (-30 degrees). noise_weight.py fails when two
+       codes' gains agree within 1 % at every in-band frequency. Retime is
+       not built yet (iq_retiming).
+     - tests/test_image_fit.py, tests/test_tone_sideband.py and
+       tests/test_noise_weight.py, each with a reversed or repeated case.
+       tone at every corner: -30.7 to -23.6 degrees against the
+       expected -30 degrees (CI run of 6133868).
+   * - 24
+     - A Gm block simulation with one core on the source reads 0.72 dB high,
+       and model_agreement cannot see the input-resistor fault.
+     - medium
+     - Not built yet. The model bench is to load the source with both cores
+       and print its own gain (model, model_agreement in signoff/pending).
+     - model bench, when built.
+   * - 25
+     - In d_cosim the sequencer draws no supply current, so the power row
+       cannot see it.
+     - low
+     - Not built yet (flow_setup and the sequencer items in signoff/pending).
+     - flow bench, when built.
+   * - 26
+     - On a fresh clone `make tone` found no layout, because only `make
+       split` and `make check` built it.
+     - high
+     - Every bench and recorded target depends on `make layout`.
+     - `make tone` and `make check` on a fresh clone with an empty HOME
+       (@@FRESH@@).
+   * - 27
+     - A user had no control sequence to follow, and figures disagreed
+       between documents.
+     - medium
+     - The README gives the control sequence, the tap table, the sampling
+       instant and the power-up wait, each figure once with its run. The
+       datasheet is not written yet (model in signoff/pending).
+     - README, Control sequence.
+   * - 28
+     - The I and Q cores are one cell placed twice, so a gradient would set
+       their gain ratio.
+     - low
+     - Not built. The matched pair comes once every row of the
+       specification is built (iq_core_pair in signoff/pending).
+     - image on the drawn pair, when built.
+   * - 29
+     - Make-before-break was nearly spent (10.3 ps at tt, 0.9 ps at
+       ff_cold), and wider switches would load the part gates more.
+     - high
+     - The cure keeps the total switch width near today's (42 um of gate a
+       path against 36 um) and the gate cells follow their loads. The driver
+       bench reads 26.8, 29.9, 44.2 and 2.6 ps at tt, ss_cold, ss_hot and
+       ff_cold, against 10.8, 22.9, 18.6 and 1.5 ps before. Retime is not
+       built yet (iq_retiming).
+     - `make driver` at the four locked corners (recorded runs).
+   * - 30
+     - RD and RST cannot bypass retime, and one extra inverter on the Q side
+       is 30 to 90 ps.
+     - medium
+     - Not built yet (iq_retiming).
+     - driver bench and image rows, when built.
+   * - 31
+     - The ports table let the I controls change on the rising edge that
+       retime will use, and a logic fault that launches Q on the rising edge
+       would change no row.
+     - medium
+     - The README's ports table gives today's launch edges for source-driven
+       controls. The logic fault is not built yet (fault_sequencer).
+     - logic bench, when built.
+   * - 32
+     - The cost plan did not close on its own numbers.
+     - high
+     - The savings tried are measured side by side and recorded, with those
+       not used (row 22 and doc/run_times.rst).
+     - README run times from the CI run.
+   * - 33
+     - With fewer than 8 samples the A/B offset and gain differences leak
+       into the fitted imbalance, and one seed bounds nothing.
+     - medium
+     - The fit has an offset for each integrator. Refitting the 16 seed and
+       temperature cases of one run on their first 6 samples moved the image
+       rejection by -3.1 to +21.8 dB, and
+       the worst case from 38.63 to 37.13 dB, more than a tenth of the 8.6 dB margin, so the
+       bench keeps 8 samples.
+     - image; recorded comparison (doc/run_times.rst).

@@ -1,0 +1,87 @@
+Run times
+=========
+
+Each run of `signoff run` is one ngspice thread, and its time is taken as
+the wall time from its deck being written to its last log (scripts/bench_times.py,
+which makes the README's table). With every core busy that is the run's CPU
+time plus any wait. The runs must sum to 180 CPU-minutes or less, so that CI
+takes about 30 minutes on 8 cores and stays inside its 120 minutes on a
+machine with 2.
+
+Most of a whole-circuit run is device evaluation and the KLU solve on about
+6,000 equations. The two tap drivers hold 844 of the circuit's transistors,
+because every finger of a kit cell is a device of its own, and the control
+edges every 5 ns set most of the time points. The image, walk, alias and
+tone benches, whose runs the locked rows fix, take most of the sum.
+
+How the sum moves
+-----------------
+
+A run's time on these machines depends on what else runs on the host as
+much as on the work. In one signoff run the tone at tt took 81 s with one
+other run beside it and 213 s among eight, and the same tone deck read 63 s
+and 98 s in two runs of its own on an otherwise idle machine. So a change's
+cost is measured side by side on one machine, by ngspice's own iteration
+count and CPU time where it matters, and two CI sums are compared only with
+that in mind.
+
+==================  ===========  ==================================================
+CI run              CPU-minutes  Circuit
+==================  ===========  ==================================================
+f13c143             356          schematic core, before the KLU and loop savings
+6fc781b             170.8        schematic core
+57dbe42             174.2        first drawn core
+6be9526             162.8        the same layout, script refactored
+2b23770             173.3        sink resistors side by side
+065d21d             175.3        the same circuit
+6133868             74.1         one switch per unit, alias and walk in one transient
+==================  ===========  ==================================================
+
+Third round
+-----------
+
+The cure of the tap error adds 32 switches and 32 kit-cell transistors to
+each channel. Side by side on an idle machine, the tone deck at tt took
+63.0 s against 56.3 s (27645 iterations against 26421), about 9 to 12 % more
+in every whole-circuit run. The attempts below were each run side by side
+with their base.
+
+- alias in one transient, with a discarded window at each tone change: 10.5
+  % less CPU over the three corners before the cure (809 s against 904 s).
+  At ss_cold the new deck on the cured circuit took 12.6 % fewer iterations
+  (67295 against 76990) and 10 % less CPU (133 s against 148 s) than the old
+  deck on the circuit before the cure. The
+  rejection moves by 0.11 dB at most, against a tenth of the 11.8 dB margin.
+  Kept.
+- walk in one transient, with a discarded window at the DC step: 3.4 %
+  fewer iterations (60472 against 62604) at tt, seed 1. The tap error moves
+  by 0.016 points at tt (seeds 1 and 2) and 0.031 points at ss_cold (8
+  seeds), against a tenth of the margin (0.08 points). Kept.
+- image with 6 samples and an offset for each integrator: 21 % fewer time
+  points (6616 against 8385). Refitting the first 6 samples of the 16 seed
+  and temperature cases of one run (commit 9667775) moved the image
+  rejection by -3.1 to +21.8 dB, and the worst case from 38.63 to 37.13 dB,
+  because the A/B gain difference is not orthogonal to the tone over 6
+  samples. 7 samples moved it by up to -1.6 dB. Both are more than a tenth
+  of the 8.6 dB margin, so the bench keeps 8 samples. Not used.
+- bypass = 1: the tone at tt took more CPU (70.9 s against 63.0 s) and its
+  pair spread read 1.01 % against 0.037 %, over the row's 1 %. Not used.
+- Gear integration in place of the trapezoidal rule: 7949 time points
+  against 5910 and the gain 0.07 dB lower. Not used.
+- Copies of one path as one instance with m = 4 or 2 (and mult for their
+  mismatch): no saving in one pair of tone runs at tt (89 s against 65 s for
+  the separate instances, side by side), so each switch stays an instance of
+  its own. Not used.
+
+The CI run of 6133868 sums to 74.1 minutes over 89 runs (57 of the whole
+circuit, 32 of the core alone) and took 10 minutes on 8 cores. Most of the
+fall from 175 minutes is the host. The benches that did not change ran 1.9
+to 2.6 times faster than in the CI run of 065d21d (settle 3.0 against 5.6
+minutes, startup 2.1 against 4.6, noise 0.4 against 1.1), and image, whose
+deck did not change and whose circuit costs about a tenth more, ran 2.1
+times faster. On a host as busy as the one of 065d21d, the measured changes
+(about +10 % a whole-circuit run for the cure, -10 % on alias and -3 % on
+walk) would put this circuit near 185 minutes, over the 180 bar. The room
+that the sequencer and the model need is therefore not there on such a host,
+and the two tap drivers, which hold 844 of the transistors and about half of
+a whole-circuit run's CPU, are where it would have to come from.
