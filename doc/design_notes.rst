@@ -557,4 +557,5 @@ Recorded tone_cm run stopped by the extracted core
    inside gm_splitter, which the extracted core does not have, so `make
    tone-cm` stopped at its operating point. The deck now reads the mean of
    the source nodes at the input pins, where the floating source carries no
-   DC current.
+   DC current, and read 0.52405 V on commit 3400a5b against 0.52395 V from
+   the schematic's inner nodes before (recorded runs).

@@ -229,7 +229,8 @@ Review of the first circuit
        1612 and 1953 mV before.
    * - 17
      - Samples were counted after one reset window from a helper's operating
-       point, but from discharged capacitors the CMFB needs up to 457 ns.
+       point, but from discharged capacitors the CMFB of the first circuit
+       needed up to 457 ns.
      - low
      - The README states the power-up wait (RD and RST held 600 ns after the
        supply is up).
@@ -348,7 +349,8 @@ signoff/pending that holds it.
      - high
      - Every bench and recorded target depends on `make layout`.
      - `make tone` and `make check` on a fresh clone with an empty HOME
-       (@@FRESH@@).
+       (commit 9c76be1:
+       `make tone` in 60 s and `make check` in 621 s, both exit 0).
    * - 27
      - A user had no control sequence to follow, and figures disagreed
        between documents.

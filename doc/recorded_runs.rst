@@ -55,6 +55,12 @@ input common mode by about 45 mV over a window on 27.5 pF, which its reset
 clears, so the case passes near the edge of its headroom. The floating source
 stays a requirement.
 
+The deck was run again on commit 3400a5b, with the extracted core and one
+switch per unit, after it was made to read the source nodes' mean at the
+input pins (design notes). Vs read 0.52405 V, and against the tone of the CI
+run of 6133868 (9.838 dB, 0.037 %, 8.364 mW) it gave 9.818 dB, 0.048 % and
+8.375 mW with 32.5 uA from the centre.
+
 Clock duty cycle
 ----------------
 

@@ -81,7 +81,7 @@ The main job builds the layout and runs the tone bench at the typical corner:
 
     make tone
 
-It takes about TONE_MIN minutes on one core and prints, among the samples, `i_mean = 0.2844` and `q_mean = -0.1242` (volts, differential), then `gain_db = 9.838`, `power_mw = 8.364` and `pair_angle_deg = -23.6` (CI run of 6133868). The pair's magnitude, 0.310 V for the 100 mV tone, is the conversion gain. Its angle is set by the tone's phase at the window start (30 degrees in the bench), which puts the pair near -30 degrees when Q lags I by 90 degrees at the carrier. The circuit's own delay turns it by a few degrees (-23.6 to -30.7 over the locked corners). scripts/tone_sideband.py fails the run when the pair sits nearer the image sideband's +30 degrees.
+On a fresh clone it took 60 s of wall time, the layout included, on an otherwise idle 8-core machine, and it runs on one core. Among the samples it prints `i_mean=0.28444` and `q_mean=-0.12419` (volts, differential), `gain_db=9.8378`, `power_mw=8.3636` and `pair_angle_deg=-23.587`, the figures of the CI run of 6133868. The pair's magnitude, 0.310 V for the 100 mV tone, is the conversion gain. Its angle is set by the tone's phase at the window start (30 degrees in the bench), which puts the pair near -30 degrees when Q lags I by 90 degrees at the carrier. The circuit's own delay turns it by a few degrees (-23.6 to -30.7 over the locked corners). scripts/tone_sideband.py fails the run when the pair sits nearer the image sideband's +30 degrees.
 
 Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI runs:
 
