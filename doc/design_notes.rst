@@ -512,7 +512,7 @@ Tap levels pulled in at ss_cold
    turned that into a share error that pulled the +/-1/8 levels in at every
    seed (code 3 at -0.876 of an eighth in the worst seed). The whole-circuit
    walk at ss_cold read 0.93 to 1.91 % over 8 seeds (`make walk-ss-cold` on
-   commit cb6e56d, recorded runs) and the core alone 1.60 %. Each part now
+   commit 9667775, recorded runs) and the core alone 1.60 %. Each part now
    passes through one 6 um switch per unit, so every switch carries one
    unit's current. The core alone reads 0.60, 0.76, 0.51 and 0.76 % at tt,
    ss_cold, ss_hot and ff_cold (8 seeds at 1.62 V each, `signoff run

@@ -108,8 +108,8 @@ Matching choices
 - The regulators and loads use wide fingers, few devices each. Every finger
   of the extracted core is a transistor in every whole-circuit run, and the
   core appears twice, so the device count sets part of the sign-off cost. At
-  45 transistors the two extracted cores add 44 to the 1151 of the schematic
-  circuit.
+  45 transistors the two extracted cores add 44 to the 1279 of the schematic
+  circuit (1151 before the switches were split one per unit).
 - Taps are placed in a column between every two devices of the regulator,
   sink and load rows, because their fingers are longer than the 15 um that
   the latch-up rule allows from a diffusion to its tap.
@@ -143,38 +143,40 @@ Tap error of the core alone
 The split bench holds the part currents of the core into its steering
 switches at the integrator's input level, at +30 mV and -30 mV DC, and takes
 the worst of the eight levels against the line through the end codes. Worst
-sample of eight at 1.62 V:
+sample of eight at 1.62 V, extracted. The first column is the core with 24
+equal steering switches (`signoff sim` on the layout of 2b23770, since the
+row then ran at tt alone), and the second the same layout with one switch
+per unit (CI run of 6133868, where the row runs at every locked corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic (%)
-     - Extracted (%)
+     - 24 equal switches (%)
+     - One switch per unit (%)
    * - tt
-     - 0.81
      - 0.77
+     - 0.60
    * - ss_cold
-     - 1.48
      - 1.60
+     - 0.76
    * - ss_hot
      - 0.97
-     - 0.97
+     - 0.51
    * - ff_cold
-     - 0.82
      - 0.87
+     - 0.76
 
-`signoff run` holds the 8-sample row at tt alone, so the other three corners
-come from the `signoff sim` runs. The ss_cold figure is mostly systematic. The
-+/-1/8 levels are pulled in at every seed (mean level of code 3 at -0.932 of
-an eighth on the schematic and -0.925 extracted, against -1). At ss_cold the
-equal steering switches hold the 4-unit drain at 0.80 V and the 1-unit drain
-at 0.85 V, and we take the units' output resistance acting on that difference
-to be the cause. No run has equalised the drains to confirm it. The extracted
-core moves the mean by 0.1 % of full scale. Its worst seeds differ from the
-schematic's by the spread of the mismatch draws, which are other draws once
-the netlist holds other devices: when the sink resistors moved side by side,
-the worst seed at ss_cold went from 1.76 % to 1.60 % with the same mean.
+With 24 equal switches the ss_cold figure was mostly systematic. The +/-1/8
+levels were pulled in at every seed (mean level of code 3 at -0.925 of an
+eighth, against -1), because the equal switches held the 4-unit drain at
+0.80 V and the 1-unit drain at 0.85 V and the units' output resistance acted
+on that difference. Equal current density removes it (design notes, Tap
+levels pulled in at ss_cold). The worst seeds of the extracted core differ
+from the schematic's by the spread of the mismatch draws, which are other
+draws once the netlist holds other devices: when the sink resistors moved
+side by side, the worst seed at ss_cold went from 1.76 % to 1.60 % with the
+same mean.
 
 Whole circuit with the extracted core
 -------------------------------------

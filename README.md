@@ -2,7 +2,7 @@
 
 gemtap is a quadrature IF sampler IP for SKY130. It takes a 50 MHz IF voltage and returns baseband I and Q as held differential samples at 6.25 MHz. Each channel turns the input into a current, weights it with a 16-tap FIR in 10 ns steps and integrates the weighted charge on a capacitor, so the FIR is the image and anti-alias filter of the subsampling. The Q channel runs the same taps 5 ns later, on the falling clock edge.
 
-The taps are built by a 3-bit binary current splitter. A regulated-cascode Gm drives seven equal units in groups of 4, 2 and 1, and 24 equal low-Vt switches steer each group straight or crossed into one of two ping-pong integrators, so every tap is an odd eighth between -7/8 and +7/8. The taps follow a quantized Hann window on the carrier's sign.
+The taps are built by a 3-bit binary current splitter. A regulated-cascode Gm drives seven equal units in groups of 4, 2 and 1, and 56 equal low-Vt switches, one per unit on each path, steer each group straight or crossed into one of two ping-pong integrators, so every tap is an odd eighth between -7/8 and +7/8. The taps follow a quantized Hann window on the carrier's sign.
 
 ```
                    IBIAS (20 uA)
