@@ -239,6 +239,12 @@ limit in the walk (2 ns in the tone) left the time points almost as they
 were, so neither is used
 (design notes, Cost of sign-off, second round).
 
+The alias and walk decks in one transient were checked the same way on the
+circuit of the CI run of 6133868, each deck as signoff wrote it for that run
+and rerun with the step limit at 0.2 ns: alias at ss_cold read 36.29 dB
+against 36.45 dB (0.014 of its margin) and walk at tt, 1.62 V, seed 1 read
+0.3982 % against 0.3979 % (0.0002 of its margin).
+
 Solver and cost
 ---------------
 
