@@ -374,7 +374,7 @@ Cost of sign-off, second round
      bench at four corners. Kept.
 
    The CI run of 6fc781b, with these changes, sums to 170.8 minutes and
-   took 23 minutes on 8 cores (README run times), under both bars. Most of
+   took 23 minutes on 8 cores (doc/run_times.rst), under both bars. Most of
    the fall is the machine: the benches that did not change (image, walk,
    alias, tone, settle, noise) ran 1.5 to 2.2 times faster than in the CI
    run of f13c143. Scaled to this run, the changes above saved about 33

@@ -6,8 +6,9 @@ and again after the first circuit, when the noise section was rewritten and the
 landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Unless another run is named, figures come from the CI run of
-commit 2b23770, which the CI run of 065d21d repeated exactly (its table is in
-the README). Every whole-circuit run there
+commit 2b23770, which the CI run of 065d21d repeated exactly. The README's
+table now holds the CI run of 6133868, whose figures rows 21 to 33 name.
+Every whole-circuit run there
 simulates the Gm/splitter core as extracted from its layout and the other
 blocks as schematics.
 Where a row is still open the reason is given, and the same item stands in
@@ -263,7 +264,7 @@ Review of the first circuit
        reference than 0.2 ns) and the long-resistor fault fails the noise
        row, which runs once. The drawn core uses wide fingers, 45
        transistors a core against 81 in its first layout.
-     - Met in the CI run of 065d21d: 175.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (README run times), with the extracted core in every whole-circuit run. The CI run of 2b23770, with the same figures, summed to 173.3 minutes, and those of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, to 174.2 and 162.8, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
+     - Met in the CI run of 065d21d: 175.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (doc/run_times.rst), with the extracted core in every whole-circuit run. The CI run of 2b23770, with the same figures, summed to 173.3 minutes, and those of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, to 174.2 and 162.8, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
 
 Review of the drawn core and its revision
 -----------------------------------------
