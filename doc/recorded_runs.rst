@@ -187,7 +187,43 @@ between an integrator's inputs at a tap change rises to 0.41 to 0.70 fC,
 about 25 uV on 27.5 pF at each change. A walk window holds one code, so the
 levels see such a charge only at the window's edges, and in normal operation
 it repeats in every window as part of the output offset. The drawn-cell runs
-(`make driver-drawn`) were not repeated after the cure.
+(`make driver-drawn`) were repeated after the cure on commit 7760963, at the
+two corners where they ran before:
+
+=================  =======  ======  =====  ============  ============
+Run                Overlap  Return  Dip    Glitch        Idle gap
+                                           lead / lag    lead / lag
+=================  =======  ======  =====  ============  ============
+ss_cold, drawn     94.0     188.5   67.0   0.22 / 0.25   843 / 844
+ff_cold, drawn     24.3     140.4   78.4   0.37 / 0.36   313 / 312
+=================  =======  ======  =====  ============  ============
+
+The return gates now make 188.5 ps before they break at ss_cold with the
+drawn cells, where they broke 26.1 ps early before the cure. The late copies
+of SEL and TAP2 that turn them off now come from inv_1 stages, which we take
+to be the cause, but no run has separated it from the other changes.
+
+The driver bench was also run at the eight crossings of recorded/crossed.toml
+on commit 7760963 (`signoff sim recorded/crossed.toml driver`), with the kit
+netlists. The other crossed benches were not rerun after the cure.
+
+=====================  =======  ======  =====
+Crossing               Overlap  Return  Dip
+=====================  =======  ======  =====
+ss_cold_rclow          29.9     145.5   74.4
+ff_hot_lowvdd_rchigh   8.2      135.6   84.2
+ff_hot_lowvdd_rclow    8.2      135.5   84.6
+sf_cold                -17.0    103.1   122.8
+sf_hot                 11.3     146.6   95.9
+fs_cold                41.8     152.0   55.4
+fs_hot                 47.5     100.0   58.7
+ss_cold_highvdd        26.6     107.9   92.2
+=====================  =======  ======  =====
+
+The return gates make first at every crossing, where before the cure they
+broke up to 21.6 ps early. The part gates lose make-before-break at sf_cold
+by 17.0 ps (5.3 ps before the cure), with a part-drain dip of 123 mV, which
+stands as an open item (driver_overlap in signoff/pending).
 
 Time step
 ---------
