@@ -547,11 +547,11 @@ Window edge at ff_cold
 Part-gate overlap at the sf cold crossing
    The driver bench at the crossings after the cure reads -17.0 ps on the
    part gates at sf, 1.62 V, -40 C, against -5.3 ps before, with a part-drain
-   dip of 123 mV. The heavier 4-unit gates and the inv_1 late stages of SEL
-   and TAP2 moved the window-edge timing, and at sf the slow NMOS pull-downs
-   and fast PMOS pull-ups of the kit cells shift it further. No fix has been
-   tried. It stands as an open item, and the locked corners keep 2.6 ps or
-   more.
+   dip of 123 mV. We take the cause to be the window-edge timing that the
+   heavier 4-unit gates and the inv_1 late stages of SEL and TAP2 moved,
+   with the slow NMOS and fast PMOS of sf moving it further, but no run has
+   confirmed it and no fix has been tried. It stands as an open item, and
+   the locked corners keep 2.6 ps or more.
 
 Sideband sign of the image fit's test cases
    The image fit took the nearest of +/-90 degrees between the I and Q

@@ -103,7 +103,7 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
 
 ## Control sequence
 
-The controls are plain logic levels on VDDD. Until the sequencer is built, the user drives them. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. The I controls change at the rising CLK edge, with edges of 100 ps or less. The Q controls follow exactly the same sequence 5 ns later, at the falling edge, because that delay is the 90 degrees between I and Q at 50 MHz: 20 ps of skew between the I and Q control edges costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows.
+The controls are plain logic levels on VDDD. Until the sequencer is built, the user drives them. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. The I controls change at the rising CLK edge, with edges of 100 ps or less. The Q controls follow exactly the same sequence 5 ns later, at the falling edge, because that delay is the 90 degrees between I and Q at 50 MHz: 20 ps of skew between the I and Q control edges costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows. tap_driver decodes the controls without a clock, so the control edges themselves set the tap timing, and CLK clocks only the CMFB phases.
 
 | Clock k of the window | 0 to 7 | 8 to 14 | 15 |
 | --- | --- | --- | --- |
