@@ -223,7 +223,11 @@ ss_cold_highvdd        26.6     107.9   92.2
 The return gates make first at every crossing, where before the cure they
 broke up to 21.6 ps early. The part gates lose make-before-break at sf_cold
 by 17.0 ps (5.3 ps before the cure), with a part-drain dip of 123 mV, which
-stands as an open item (driver_overlap in signoff/pending).
+stands as an open item (driver_overlap in signoff/pending). At that crossing
+the whole circuit, with no mismatch draw, reads 10.03 dB of gain, 0.042 % of
+pair spread, 0.066 % of settling error and 0.12 % of tap error in walk mode
+(`signoff sim recorded/crossed.toml tone settle walk --corner sf_cold
+--samples 0`, commit 443350f), each within its row.
 
 Time step
 ---------
