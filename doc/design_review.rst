@@ -7,7 +7,8 @@ landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Unless another run is named, figures come from the CI run of
 commit 2b23770, which the CI run of 065d21d repeated exactly. The README's
-table now holds the CI run of 6133868, whose figures rows 21 to 33 name.
+table now holds the CI run of 9091817, whose figures equal those of the CI
+run of 6133868 that rows 21 to 33 name.
 Every whole-circuit run there
 simulates the Gm/splitter core as extracted from its layout and the other
 blocks as schematics.
@@ -311,8 +312,9 @@ signoff/pending that holds it.
        A 6-sample image fit was tried and not used (row 33). Retime, the
        model and the flow are not built yet (iq_retiming, model, sequencer
        in signoff/pending).
-     - CI run of 6133868: 74.1 CPU-minutes and 10 minutes on 8 cores (README
-       run times). The benches that did not change ran 1.9 to 2.6 times
+     - CI runs of 6133868 and 9091817: 74.1 and 88.6 CPU-minutes, 10 and 13
+       minutes on 8 cores, with the same circuit and figures (README run
+       times, doc/run_times.rst). The benches that did not change ran 1.9 to 2.6 times
        faster than in the CI run of 065d21d, so most of the fall from 175
        minutes is the host, not the work (doc/run_times.rst)
    * - 23

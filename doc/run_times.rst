@@ -35,6 +35,7 @@ f13c143             356          schematic core, before the KLU and loop savings
 2b23770             173.3        sink resistors side by side
 065d21d             175.3        the same circuit
 6133868             74.1         one switch per unit, alias and walk in one transient
+9091817             88.6         the same circuit, about 40 minutes later
 ==================  ===========  ==================================================
 
 Third round
@@ -74,8 +75,10 @@ with their base.
   its own. Not used.
 
 The CI run of 6133868 sums to 74.1 minutes over 89 runs (57 of the whole
-circuit, 32 of the core alone) and took 10 minutes on 8 cores. Most of the
-fall from 175 minutes is the host. The benches that did not change ran 1.9
+circuit, 32 of the core alone) and took 10 minutes on 8 cores. The CI run
+of 9091817, on the same circuit and benches about 40 minutes later, summed
+to 88.6 minutes and took 13, with every figure the same, and the README's
+table is that run. Most of the fall from 175 minutes is the host. The benches that did not change ran 1.9
 to 2.6 times faster than in the CI run of 065d21d (settle 3.0 against 5.6
 minutes, startup 2.1 against 4.6, noise 0.4 against 1.1), and image, whose
 deck did not change and whose circuit costs about a tenth more, ran 2.1
