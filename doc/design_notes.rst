@@ -170,7 +170,7 @@ Both walks in one transient
    of the Q channel's window 8 (or the first 5 ns of the I channel's window 9,
    whichever edge it was placed on), and the tap error read 2.4 % instead of
    1 %. The walk bench ran two transients of the same sample again, until
-   a discarded window was put at the DC step (Cost of sign-off, third round).
+   a discarded window was put at the DC step (doc/run_times.rst, Third round).
 
 Gain at the edge of its window at ss_hot
    With Cs = 16 pF the tone bench gave 9.46 dB at tt, 7.09 dB at ss_hot and
