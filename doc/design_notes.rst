@@ -170,7 +170,7 @@ Both walks in one transient
    of the Q channel's window 8 (or the first 5 ns of the I channel's window 9,
    whichever edge it was placed on), and the tap error read 2.4 % instead of
    1 %. The walk bench ran two transients of the same sample again, until
-   a discarded window was put at the DC step (doc/run_times.rst, Third round).
+   a discarded window was put at the DC step (run times, Third round).
 
 Gain at the edge of its window at ss_hot
    With Cs = 16 pF the tone bench gave 9.46 dB at tt, 7.09 dB at ss_hot and
@@ -374,7 +374,7 @@ Cost of sign-off, second round
      bench at four corners. Kept.
 
    The CI run of 6fc781b, with these changes, sums to 170.8 minutes and
-   took 23 minutes on 8 cores (doc/run_times.rst), under both bars. Most of
+   took 23 minutes on 8 cores (run times), under both bars. Most of
    the fall is the machine: the benches that did not change (image, walk,
    alias, tone, settle, noise) ran 1.5 to 2.2 times faster than in the CI
    run of f13c143. Scaled to this run, the changes above saved about 33

@@ -265,7 +265,7 @@ Review of the first circuit
        reference than 0.2 ns) and the long-resistor fault fails the noise
        row, which runs once. The drawn core uses wide fingers, 45
        transistors a core against 81 in its first layout.
-     - Met in the CI run of 065d21d: 175.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (doc/run_times.rst), with the extracted core in every whole-circuit run. The CI run of 2b23770, with the same figures, summed to 173.3 minutes, and those of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, to 174.2 and 162.8, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
+     - Met in the CI run of 065d21d: 175.3 minutes summed over the 65 runs of both configurations and 25 minutes on 8 cores, against 180 and 30 (run times), with the extracted core in every whole-circuit run. The CI run of 2b23770, with the same figures, summed to 173.3 minutes, and those of 57dbe42 and 6be9526, whose layout differed only in where two resistors stood, to 174.2 and 162.8, so the margin is 3 to 10 %. The CI run of 6fc781b, with the schematic core, had 170.8 and 23 minutes, and the CI run of f13c143 had 356 and 51 minutes on a machine that ran the unchanged benches 1.5 to 2.2 times slower, where these runs would sum to near 300 (design notes, Cost of sign-off, second round).
 
 Review of the drawn core and its revision
 -----------------------------------------
@@ -314,9 +314,9 @@ signoff/pending that holds it.
        in signoff/pending).
      - CI runs of 6133868 and 9091817: 74.1 and 88.6 CPU-minutes, 10 and 13
        minutes on 8 cores, with the same circuit and figures (README run
-       times, doc/run_times.rst). The benches that did not change ran 1.9 to 2.6 times
+       times, and the run-time notes). The benches that did not change ran 1.9 to 2.6 times
        faster than in the CI run of 065d21d, so most of the fall from 175
-       minutes is the host, not the work (doc/run_times.rst)
+       minutes is the host, not the work (run times, Third round)
    * - 23
      - The image fit took the nearest of +/-90 degrees, so a pair with Q
        ahead of I passed. noise_weight.py never checked that its states
@@ -397,7 +397,7 @@ signoff/pending that holds it.
      - The cost plan did not close on its own numbers.
      - high
      - The savings tried are measured side by side and recorded, with those
-       not used (row 22 and doc/run_times.rst).
+       not used (row 22, and run times, Third round).
      - README run times from the CI run.
    * - 33
      - With fewer than 8 samples the A/B offset and gain differences leak
@@ -408,4 +408,4 @@ signoff/pending that holds it.
        rejection by -3.1 to +21.8 dB, and
        the worst case from 38.63 to 37.13 dB, more than a tenth of the 8.6 dB margin, so the
        bench keeps 8 samples.
-     - image; recorded comparison (doc/run_times.rst).
+     - image; recorded comparison (run times, Third round).
