@@ -102,10 +102,7 @@ pending:
 
 # GENERATED FILES
 stimulus:
-	$(PYTHON) scripts/stimulus.py --mode normal --windows 12 --out benches/stimulus/normal.inc
-	$(PYTHON) scripts/stimulus.py --mode walk --windows 18 --out benches/stimulus/walk.inc
-	$(PYTHON) scripts/stimulus.py --mode settle --windows 4 --out benches/stimulus/settle.inc
-	$(PYTHON) scripts/stimulus.py --mode plus --windows 4 --out benches/stimulus/plus.inc
+	$(PYTHON) scripts/stimulus.py --standard benches/stimulus
 	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --out benches/stimulus/normal_duty49.inc
 	$(PYTHON) scripts/stimulus.py --mode normal --windows 5 --power-up-windows 10 --ramp-ps 1000000 \
 		--out benches/stimulus/normal_powerup.inc

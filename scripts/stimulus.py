@@ -194,7 +194,8 @@ def main(argv=None):
     parser.add_argument("--ramp-ps", type=int, default=0,
                         help="supply ramp from zero in ps, which every high level follows")
     parser.add_argument("--standard", metavar="DIR",
-                        help="write the standard set (normal 12, walk 18, settle 4, plus 4) into DIR")
+                        help="write the standard set (" + ", ".join(f"{mode} {windows}" for mode, windows in STANDARD_SET.items())
+                        + ") into DIR")
     args = parser.parse_args(argv)
 
     if args.standard:
