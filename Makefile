@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := tone image alias walk settle noise loops startup
+BENCHES := tone image alias walk modes settle noise loops startup
 RECORDED := recorded/cases.toml
 CROSSED := recorded/crossed.toml
 CROSSED_BENCHES ?= tone settle loops startup driver
@@ -14,17 +14,23 @@ CROSSINGS ?= ss_cold_rclow ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow sf_cold sf_h
 RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
-.PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
+.PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split rtl \
 	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn $(BENCHES)
 
 all: tone
 
 # MAIN JOB
 # The tone bench at one corner prints the I/Q pair, the gain and the power.
-# Every whole-circuit bench simulates the extracted core, so each target
-# builds the layout first.
-tone image alias walk settle noise loops startup: layout
+# Every whole-circuit bench simulates the extracted core and runs the
+# sequencer in Icarus, so each target builds both first.
+$(BENCHES): layout rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
+
+# SEQUENCER
+# d_cosim loads the compiled RTL from build/rtl.
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/sequencer.vvp benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # LAYOUT
 # Magic draws the core from the kit's device cells. Its input is closed, so a
@@ -48,21 +54,21 @@ split: layout
 # RECORDED CASES
 # Run once and recorded, outside CI. The image case runs the first two seeds,
 # the fewest that signoff sim takes.
-tone-powerup: layout
+tone-powerup: layout rtl
 	signoff sim $(RECORDED) tone_powerup --corner $(CORNER) --out $(RECORDED_OUT)/tone_powerup
 
-tone-cm: layout
+tone-cm: layout rtl
 	signoff sim $(RECORDED) tone_cm --corner $(CORNER) --out $(RECORDED_OUT)/tone_cm
 
-image-duty49: layout
+image-duty49: layout rtl
 	signoff sim $(RECORDED) image_duty49 --corner tt --samples 2 -j $(JOBS) --out $(RECORDED_OUT)/image_duty49
 
-driver: layout
+driver: layout rtl
 	signoff sim $(RECORDED) driver --corner $(CORNER) --out $(RECORDED_OUT)/driver_$(CORNER)
 
 # The tap-error row's 8 seeds at the slow cold corner, where the part drains
 # differ most.
-walk-ss-cold: layout
+walk-ss-cold: layout rtl
 	signoff sim $(CONFIG) walk --corner ss_cold --samples 8 -j $(JOBS) --out $(RECORDED_OUT)/walk_ss_cold
 
 # The driver bench again with every kit cell as extracted from its layout,
@@ -77,7 +83,7 @@ driver-drawn: driver
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.
-crossed: layout
+crossed: layout rtl
 	rm -rf $(CROSSED_OUT)
 	mkdir -p $(CROSSED_OUT)
 	for bench in $(CROSSED_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
@@ -92,7 +98,7 @@ check: test pending signoff
 test: cases
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout rtl
 	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 

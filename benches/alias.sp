@@ -1,7 +1,12 @@
 gemtap alias: 65.625 MHz against 50 MHz, two tone phases each, one transient, reset window plus twelve
 
-.include benches/harness.inc
+.include benches/harness_direct.inc
 .include benches/stimulus/normal.inc
+
+* CONTROLS
+* Sources written from the RTL drive tap_driver without retime, because the
+* rejection of a tone does not rest on the I/Q timing, and retime's devices
+* would add to every run of this bench.
 
 * TONE
 * Four settings in one transient, each on one window of integrator A and one

@@ -1,15 +1,9 @@
-* The including deck drives srcp-srcn with its own source.
+* The including deck drives srcp-srcn, clk_drive, rst_n, tm1 and tm0 with its
+* own sources.
 
 .include benches/harness_circuit.inc
-
-* SUPPLIES
-VDD vdd 0 {vdd}
-VDDD vddd 0 {vdd}
-IBIAS vdd ibias 20u
-
-* OPERATING POINT HELPERS
-.include benches/cmfb_op_helper.inc
-Xhelper_ia xdut.xi.xinta.cmc xdut.xi.xinta.vref xdut.xi.aoutp xdut.xi.aoutn xdut.vcm cmfb_op_helper
-Xhelper_ib xdut.xi.xintb.cmc xdut.xi.xintb.vref xdut.xi.boutp xdut.xi.boutn xdut.vcm cmfb_op_helper
-Xhelper_qa xdut.xq.xinta.cmc xdut.xq.xinta.vref xdut.xq.aoutp xdut.xq.aoutn xdut.vcm cmfb_op_helper
-Xhelper_qb xdut.xq.xintb.cmc xdut.xq.xintb.vref xdut.xq.boutp xdut.xq.boutn xdut.vcm cmfb_op_helper
+.include benches/supplies.inc
+Xhelper_ia xdut.xpair.xi.xinta.cmc xdut.xpair.xi.xinta.vref xdut.xpair.xi.aoutp xdut.xpair.xi.aoutn xdut.xpair.vcm cmfb_op_helper
+Xhelper_ib xdut.xpair.xi.xintb.cmc xdut.xpair.xi.xintb.vref xdut.xpair.xi.boutp xdut.xpair.xi.boutn xdut.xpair.vcm cmfb_op_helper
+Xhelper_qa xdut.xpair.xq.xinta.cmc xdut.xpair.xq.xinta.vref xdut.xpair.xq.aoutp xdut.xpair.xq.aoutn xdut.xpair.vcm cmfb_op_helper
+Xhelper_qb xdut.xpair.xq.xintb.cmc xdut.xpair.xq.xintb.vref xdut.xpair.xq.boutp xdut.xpair.xq.boutn xdut.xpair.vcm cmfb_op_helper

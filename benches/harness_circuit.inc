@@ -1,20 +1,9 @@
-* The including deck supplies vdd, vddd and ibias and drives srcp-srcn with its
-* own source.
+* The including deck supplies vdd, vddd and ibias and drives srcp-srcn,
+* clk_drive, rst_n, tm1 and tm0 with its own sources.
 
-.include spice/channel.spice
-.include spice/gemtap.spice
-
-* SOURCE IMPEDANCE
-* The source floats, because the IP sets the input common mode.
-Rsrcp srcp inp 50
-Rsrcn srcn inn 50
+.include benches/harness_board.inc
+.include benches/sequencer.inc
 
 * DEVICE UNDER TEST
 Xdut inp inn outip outin outqp outqn ibias clk tapi2 tapi1 tapi0 seli rdi rsti
 + tapq2 tapq1 tapq0 selq rdq rstq vdd vddd 0 gemtap
-
-* PIN LOADS
-Cloadip outip 0 1p
-Cloadin outin 0 1p
-Cloadqp outqp 0 1p
-Cloadqn outqn 0 1p

@@ -1,6 +1,6 @@
 gemtap settle: readout steps of a full sample, windows alternating +7/8 and -7/8 under 30 mV DC
 
-.include benches/harness.inc
+.include benches/harness_direct.inc
 .include benches/stimulus/settle.inc
 
 * DC INPUT

@@ -1,7 +1,12 @@
 gemtap tone with the source common mode 5 mV above the Gm source node, reset window plus five
 
 .include benches/harness.inc
-.include benches/stimulus/normal.inc
+
+* CLOCK, RESET AND MODE
+Vclk clk_drive 0 PULSE({vdd} 0 5n 100p 100p 4.9n 10n)
+Vrst_n rst_n 0 PWL(0 0 1n 0 1.1n {vdd})
+Vtm1 tm1 0 0
+Vtm0 tm0 0 0
 
 * TONE AND COMMON MODE
 * Each half of the tone sits on one side of the source's centre. Rcm keeps the

@@ -1,7 +1,11 @@
 gemtap tone from power-up: 1 us supply ramp, both integrators in reset until 1.6 us, then reset window plus five
 
-.include benches/harness_circuit.inc
+.include benches/harness_direct_circuit.inc
 .include benches/stimulus/normal_powerup.inc
+
+* CONTROLS
+* The control sources follow the supply ramp, which the sequencer's bridges
+* can't, so they drive tap_driver without retime.
 
 * SUPPLY RAMP
 * Every supply starts at zero, so every capacitor starts discharged, and no
