@@ -8,7 +8,7 @@ Rclk clk_drive clk 50
 * and every control leaves through a bridge with 100 ps edges into the
 * retime inputs.
 .model sequencer_pins adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-.model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["build/rtl/sequencer.vvp"] delay=1p)
+.model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p)
 .model sequencer_controls dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 Apins [clk rst_n tm1 tm0] [clk_d rst_n_d tm1_d tm0_d] sequencer_pins
 Asequencer [clk_d rst_n_d tm1_d tm0_d]
