@@ -15,7 +15,7 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl $(BENCHES)
 
 all: tone
 
@@ -57,7 +57,7 @@ tone-cm: layout
 image-duty49: layout
 	signoff sim $(RECORDED) image_duty49 --corner tt --samples 2 -j $(JOBS) --out $(RECORDED_OUT)/image_duty49
 
-driver: layout
+driver: layout rtl
 	signoff sim $(RECORDED) driver --corner $(CORNER) --out $(RECORDED_OUT)/driver_$(CORNER)
 
 # The tap-error row's 8 seeds at the slow cold corner, where the part drains
@@ -74,6 +74,11 @@ driver-drawn: driver
 		$(RECORDED_OUT)/driver_drawn_$(CORNER)
 	grep -E "^(overlap_ps|return_overlap_ps|dip_mv|glitch_lead_mv|glitch_lag_mv|idle_gap_lead_ps|idle_gap_lag_ps) " \
 		$(RECORDED_OUT)/driver_drawn_$(CORNER)/run.log
+
+# SEQUENCER FOR D_COSIM
+# The path is the one that benches/sequencer.inc loads.
+rtl:
+	mkdir -p build/rtl && iverilog -g2012 -o build/rtl/sequencer.vvp benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.
