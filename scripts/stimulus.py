@@ -2,8 +2,12 @@
 """Write the gemtap control sources as ngspice include files."""
 
 import argparse
+import functools
 import pathlib
+import shutil
+import subprocess
 import sys
+import tempfile
 
 PERIOD_PS = 10000
 EDGE_PS = 100
@@ -12,41 +16,81 @@ CLOCKS_PER_WINDOW = 16
 SOURCE_OHMS = 50
 POINTS_PER_LINE = 8
 
-NORMAL_CODES = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
-MODES = ("normal", "walk", "settle", "plus")
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SEQUENCER_RTL = "rtl/sequencer.sv"
+WORDS_BENCH = "tb/sequencer_words.sv"
+
+MODES = {
+    "normal": "00",
+    "walk": "10",
+    "plus": "01",
+}
 
 STANDARD_SET = {
     "normal": 12,
     "walk": 18,
-    "settle": 4,
     "plus": 4,
 }
 
 
-def tap_code(mode, window, clock):
-    """Tap code for one clock of one window (window 0 repeats window 1)."""
+class SimulationError(RuntimeError):
+    """Icarus is missing, or the sequencer's simulation failed."""
+
+
+@functools.lru_cache(maxsize=None)
+def compiled_bench():
+    """The word-dump bench compiled with the sequencer RTL, once a process."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} not found: the control levels come from simulating {SEQUENCER_RTL}")
+    folder = tempfile.TemporaryDirectory(prefix="stimulus_")
+    compiled = pathlib.Path(folder.name) / "sequencer_words.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled),
+                             str(ROOT / WORDS_BENCH), str(ROOT / SEQUENCER_RTL)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not compiled.exists():
+        raise SimulationError(f"iverilog failed on {SEQUENCER_RTL}:\n{result.stdout}{result.stderr}")
+    return folder, compiled
+
+
+def parse_words(text, clocks):
+    """(TAP, SEL, RD, RST) of each clock from the dump bench's 'word' lines."""
+    words = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "word":
+            continue
+        try:
+            values = [int(field) for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"unreadable sequencer word: {line!r}") from None
+        if len(values) != 5 or values[0] != len(words):
+            raise ValueError(f"sequencer word out of order or incomplete: {line!r}")
+        tap, sel, rd, rst = values[1:]
+        if not 0 <= tap <= 7 or any(level not in (0, 1) for level in (sel, rd, rst)):
+            raise ValueError(f"sequencer word out of range: {line!r}")
+        words.append((tap, sel, rd, rst))
+    if len(words) != clocks:
+        raise ValueError(f"the sequencer gave {len(words)} words for {clocks} clocks")
+    return words
+
+
+def sequencer_words(mode, clocks, release_clock=0):
+    """I word of every clock from rtl/sequencer.sv, RST_N rising 1 ns after release_clock starts."""
     if mode not in MODES:
         raise ValueError(f"unknown mode {mode!r}, expected one of {', '.join(MODES)}")
-    window = max(window, 1)
-    if mode == "normal":
-        return NORMAL_CODES[clock]
-    if mode == "walk":
-        return (window - 1) % 8
-    if mode == "settle":
-        return 7 if window % 2 else 0
-    return 7
+    _, compiled = compiled_bench()
+    result = subprocess.run(["vvp", "-N", str(compiled), f"+tm={MODES[mode]}", f"+clocks={clocks}",
+                             f"+release_clock={release_clock}"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"the sequencer's simulation failed:\n{result.stdout}{result.stderr}")
+    return parse_words(result.stdout, clocks)
 
 
-def control_levels(mode, window, clock):
-    """Logic levels of TAP2, TAP1, TAP0, SEL, RD and RST during one clock."""
-    code = tap_code(mode, window, clock)
-    if window == 0:
-        sel, rd, rst = 0, 1, 1
-    else:
-        sel = window % 2
-        rd = int(clock <= 7)
-        rst = int(8 <= clock <= 14)
-    return [(code >> 2) & 1, (code >> 1) & 1, code & 1, sel, rd, rst]
+def control_levels(word):
+    """Logic levels of TAP2, TAP1, TAP0, SEL, RD and RST from one I word."""
+    tap, sel, rd, rst = word
+    return [(tap >> 2) & 1, (tap >> 1) & 1, tap & 1, sel, rd, rst]
 
 
 def pwl_points(levels, start_ps, step_ps):
@@ -121,9 +165,9 @@ def generate(mode, windows, command=None, high_ps=Q_DELAY_PS, power_up=0, ramp_p
     """Text of the include file for the reset window plus `windows` windows.
 
     high_ps is the clock's high time. The Q controls change on the falling
-    edge, so they follow the I controls by high_ps. power_up reset windows go
-    ahead of the usual one, and every high level follows a supply that ramps
-    from zero over ramp_ps.
+    edge, so they follow the I controls by high_ps. RST_N is held low for
+    power_up windows ahead of the reset window, and every high level follows a
+    supply that ramps from zero over ramp_ps.
     """
     if mode not in MODES:
         raise ValueError(f"unknown mode {mode!r}, expected one of {', '.join(MODES)}")
@@ -143,17 +187,19 @@ def generate(mode, windows, command=None, high_ps=Q_DELAY_PS, power_up=0, ramp_p
     lines = [
         "* Generated by scripts/stimulus.py, do not edit by hand.",
         f"* {command}",
-        f"* Mode {mode}, reset window plus {windows}, Q controls end at {stop_ns:g} ns.",
-        "* Every edge is a 100 ps ramp that starts at its nominal time. CLK starts",
-        "* high at t = 0 and rises at 10 ns k, the I controls change on those",
-        f"* edges and the Q controls repeat them {high_ps / 1000:g} ns later.",
+        f"* Mode {mode} (TM = {MODES[mode]}), reset window plus {windows}, Q controls end at {stop_ns:g} ns.",
+        f"* Levels of each clock from {SEQUENCER_RTL} simulated in Icarus. The RTL",
+        "* launches its I words on the falling edge for retime. There is no retime",
+        "* here, so the I controls change at 10 ns k, where CLK rises, and the Q",
+        f"* controls repeat them {high_ps / 1000:g} ns later. CLK starts high at t = 0, and every",
+        "* edge is a 100 ps ramp that starts at its nominal time.",
     ]
     if high_ps != Q_DELAY_PS:
         lines.append(f"* CLK is high for {high_ps / 1000:g} ns of every {PERIOD_PS / 1000:g} ns period.")
     if power_up:
         start_ns = power_up * CLOCKS_PER_WINDOW * PERIOD_PS / 1000
-        lines.append(f"* {power_up} power-up windows hold both integrators in reset, so the usual")
-        lines.append(f"* reset window starts at {start_ns:g} ns.")
+        lines.append(f"* RST_N is held low for {power_up} power-up windows, so the reset window")
+        lines.append(f"* starts at {start_ns:g} ns.")
     if ramp_ps:
         lines.append(f"* High levels follow a supply that ramps from zero over {ramp_ps / 1000:g} ns.")
     lines += ["", "* CLOCK"]
@@ -161,8 +207,8 @@ def generate(mode, windows, command=None, high_ps=Q_DELAY_PS, power_up=0, ramp_p
     # One extra period so that the last Q window sees its clock too.
     lines += source_lines("clk", "clk", clock_points(clocks, high_ps), ramp_ps)
 
-    per_clock = [control_levels(mode, max(index // CLOCKS_PER_WINDOW - power_up, 0), index % CLOCKS_PER_WINDOW)
-                 for index in range(clocks)]
+    words = sequencer_words(mode, clocks, power_up * CLOCKS_PER_WINDOW)
+    per_clock = [control_levels(word) for word in words]
     names = ["tap{}2", "tap{}1", "tap{}0", "sel{}", "rd{}", "rst{}"]
     for channel, start in (("i", 0), ("q", high_ps)):
         lines += ["", f"* {channel.upper()} CONTROLS"]
@@ -184,13 +230,13 @@ def write(mode, windows, out, high_ps=Q_DELAY_PS, power_up=0, ramp_ps=0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=MODES)
+    parser.add_argument("--mode", choices=MODES, help="normal (TM 00), walk (TM 10) or plus (TM 01)")
     parser.add_argument("--windows", type=int, help="windows after the reset window")
     parser.add_argument("--out", help="include file to write")
     parser.add_argument("--clock-high-ps", type=int, default=Q_DELAY_PS,
                         help="CLK high time in ps, which also delays the Q controls (default 5000)")
     parser.add_argument("--power-up-windows", type=int, default=0,
-                        help="reset windows ahead of the usual one, for a run from power-up")
+                        help="windows with RST_N held low ahead of the reset window, for a run from power-up")
     parser.add_argument("--ramp-ps", type=int, default=0,
                         help="supply ramp from zero in ps, which every high level follows")
     parser.add_argument("--standard", metavar="DIR",
@@ -202,8 +248,12 @@ def main(argv=None):
         if (args.mode or args.windows or args.out or args.clock_high_ps != Q_DELAY_PS
                 or args.power_up_windows or args.ramp_ps):
             parser.error("--standard takes no other option")
-        for mode, windows in STANDARD_SET.items():
-            write(mode, windows, pathlib.Path(args.standard) / f"{mode}.inc")
+        try:
+            for mode, windows in STANDARD_SET.items():
+                write(mode, windows, pathlib.Path(args.standard) / f"{mode}.inc")
+        except SimulationError as error:
+            print(f"stimulus.py: {error}", file=sys.stderr)
+            return 1
         return 0
 
     if not (args.mode and args.windows is not None and args.out):
@@ -214,6 +264,9 @@ def main(argv=None):
         write(args.mode, args.windows, args.out, args.clock_high_ps, args.power_up_windows, args.ramp_ps)
     except ValueError as error:
         parser.error(str(error))
+    except SimulationError as error:
+        print(f"stimulus.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

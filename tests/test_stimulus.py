@@ -7,7 +7,9 @@ import sys
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "stimulus.py"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.8
+HANN = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
 
 spec = importlib.util.spec_from_file_location("stimulus", SCRIPT)
 stimulus = importlib.util.module_from_spec(spec)
@@ -77,11 +79,11 @@ def test_every_port_has_a_source_and_a_resistor():
         assert re.search(rf"^R{port} {port}_drive {port} 50$", text, re.M), port
 
 
-def test_normal_codes_at_known_clocks(normal):
-    table = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
+def test_normal_codes_at_every_clock(normal):
     for window in (1, 2, 3):
-        for clock in (0, 3, 6, 7, 12, 15):
-            assert code(normal, "i", clock_time(window, clock)) == table[clock]
+        for clock in range(16):
+            assert code(normal, "i", clock_time(window, clock)) == HANN[clock]
+            assert code(normal, "q", clock_time(window, clock, 11e-9)) == HANN[clock]
 
 
 def test_q_repeats_i_five_ns_later(normal):
@@ -111,6 +113,8 @@ def test_window_controls(normal):
     for clock in range(16):
         t = clock_time(0, clock)
         assert value(normal["rdi"], t) == VDD and value(normal["rsti"], t) == VDD
+        assert value(normal["seli"], t) == 0
+        assert value(normal["rdq"], t + 5e-9) == VDD and value(normal["rstq"], t + 5e-9) == VDD
     for window, sel in ((1, VDD), (2, 0), (3, VDD)):
         for clock in range(16):
             t = clock_time(window, clock)
@@ -145,12 +149,45 @@ def test_standard_normal_reads_out_window_eleven():
     assert value(sources["seli"], clock_time(11, 3)) == VDD
 
 
-def test_settle_and_plus():
-    settle = read_sources(stimulus.generate("settle", 4))
+def test_plus_holds_every_tap_at_code_7():
     plus = read_sources(stimulus.generate("plus", 4))
-    for window, expected in ((1, 7), (2, 0), (3, 7), (4, 0)):
-        assert code(settle, "i", clock_time(window, 9)) == expected
-        assert code(plus, "i", clock_time(window, 9)) == 7
+    for window in (1, 2, 3, 4):
+        for clock in range(16):
+            assert code(plus, "i", clock_time(window, clock)) == 7
+
+
+def test_modes_map_to_tm():
+    assert stimulus.MODES == {"normal": "00", "walk": "10", "plus": "01"}
+    assert "TM = 10" in stimulus.generate("walk", 1).splitlines()[2]
+
+
+def test_words_from_the_dump():
+    words = stimulus.parse_words((CASES / "sequencer_words_known.txt").read_text(), 32)
+    assert words[0] == (4, 0, 1, 1)
+    assert [word[0] for word in words[16:]] == HANN
+    assert words[23] == (0, 1, 1, 0) and words[24] == (7, 1, 0, 1) and words[31] == (3, 1, 0, 0)
+    assert stimulus.control_levels(words[20]) == [1, 1, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("case", ["unknown", "short", "skipped", "out_of_range"])
+def test_garbled_words_fail(case):
+    text = (CASES / f"sequencer_words_{case}.txt").read_text()
+    with pytest.raises(ValueError):
+        stimulus.parse_words(text, 32)
+
+
+def test_a_dump_longer_than_asked_fails():
+    with pytest.raises(ValueError):
+        stimulus.parse_words((CASES / "sequencer_words_known.txt").read_text(), 31)
+
+
+def test_missing_icarus_fails_loudly(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--mode", "normal", "--windows", "1",
+                             "--out", str(tmp_path / "normal.inc")],
+                            capture_output=True, text=True, env={"PATH": str(tmp_path)})
+    assert result.returncode != 0
+    assert "iverilog not found" in result.stderr
+    assert not (tmp_path / "normal.inc").exists()
 
 
 def test_bad_mode_fails(tmp_path):
@@ -251,8 +288,8 @@ def test_high_levels_follow_the_supply_ramp():
     assert value(sources["rdi"], 250e-9) == pytest.approx(VDD)
     assert value(sources["clk"], 102e-9) == pytest.approx(VDD * 0.51)
     assert value(sources["clk"], 107e-9) == pytest.approx(0)
-    assert value(sources["tapi0"], 211e-9) == pytest.approx(VDD)
-    assert value(sources["tapi0"], 171e-9) == pytest.approx(VDD * 0.855)
+    assert value(sources["tapi2"], 211e-9) == pytest.approx(VDD)
+    assert value(sources["tapi2"], 171e-9) == pytest.approx(VDD * 0.855)
 
 
 def test_power_up_options_are_checked():

@@ -89,6 +89,21 @@ def split_lines(errors, full_scale=52e-6, offset=-3e-6):
     return lines
 
 
+def word_lines(skip=(), replace=None):
+    """The sequencer dump of a reset window and one normal window, as Icarus prints it."""
+    hann = [4, 3, 4, 2, 6, 1, 7, 0, 7, 0, 6, 1, 5, 3, 4, 3]
+    words = [(4, 0, 1, 1)] * 16 + [(hann[k], 1, int(k <= 7), int(8 <= k <= 14)) for k in range(16)]
+    lines = []
+    for clock, word in enumerate(words):
+        if clock in skip:
+            continue
+        fields = [str(clock)] + [str(value) for value in word]
+        if replace and clock == replace[0]:
+            fields[replace[1]] = replace[2]
+        lines.append("word " + " ".join(fields))
+    return lines
+
+
 def write_raw(folder, name, frequency, vectors):
     """An ngspice ASCII raw file of noise densities."""
     names = ["frequency"] + list(vectors)
@@ -197,6 +212,11 @@ def main():
     write("walk_missing.log", walk_lines({}, {}, skip={"walk_neg_q_6"}))
     write("split_bowed.log", split_lines({2: 1.2, 5: -0.4}))
     write("split_bowed_late.log", split_lines({2: 0.4, 5: -1.2}))
+    write("sequencer_words_known.txt", word_lines())
+    write("sequencer_words_unknown.txt", word_lines(replace=(20, 1, "x")))
+    write("sequencer_words_short.txt", word_lines(skip={31}))
+    write("sequencer_words_skipped.txt", word_lines(skip={9}))
+    write("sequencer_words_out_of_range.txt", word_lines(replace=(12, 3, "2")))
     noise_case("noise_known")
     noise_case("noise_missing_spectrum", skip_raw="noise_code5.raw")
     noise_case("noise_garbled_spectrum", garble=True)
