@@ -1,10 +1,15 @@
-gemtap settle: readout steps of a full sample, windows alternating +7/8 and -7/8 under 30 mV DC
+gemtap settle: readout steps of a full sample, every tap at +7/8 under a DC input alternating +30 mV and -30 mV by window
 
 .include benches/harness.inc
-.include benches/stimulus/settle.inc
+.include benches/stimulus/plus.inc
 
 * DC INPUT
-Vsrc srcp srcn DC 30m
+* +30 mV in odd windows and -30 mV in even ones. Each step is a 1 ns ramp
+* halfway between the I and the Q window boundaries, so each channel
+* integrates about 2.5 ns of the other sign, which makes its samples about
+* 3 % smaller than those of a full window. The steps lie 37 ns or more from
+* every readout measurement.
+Vsrc srcp srcn PWL(0 -30m 162n -30m 163n 30m 322n 30m 323n -30m 482n -30m 483n 30m 642n 30m 643n -30m)
 
 .save v(outip) v(outin) v(outqp) v(outqn)
 
