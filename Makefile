@@ -15,7 +15,7 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic $(BENCHES)
 
 all: tone
 
@@ -44,6 +44,15 @@ layout-png: layout
 # The core's own bench at one corner, on the extracted core.
 split: layout
 	signoff sim $(CORE_CONFIG) split --corner $(CORNER) --out build/sim/split
+
+# SEQUENCER
+# The compiled RTL that d_cosim loads, and the two Icarus benches, which print
+# the sequencer rows' figures.
+rtl:
+	mkdir -p build/rtl && iverilog -g2012 -o build/rtl/sequencer.vvp benches/sequencer_cosim.sv rtl/sequencer.sv
+
+logic:
+	sh scripts/logic_bench.sh sequencer_tb sequencer_reset
 
 # RECORDED CASES
 # Run once and recorded, outside CI. The image case runs the first two seeds,
@@ -101,6 +110,7 @@ pending:
 	@cat signoff/pending
 
 # GENERATED FILES
+# The control levels come from simulating rtl/sequencer.sv in Icarus.
 stimulus:
 	$(PYTHON) scripts/stimulus.py --standard benches/stimulus
 	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --out benches/stimulus/normal_duty49.inc

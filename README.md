@@ -71,6 +71,7 @@ The project needs these tools, which the `chip` machines carry:
 | SKY130 PDK (sky130A) under $PDK_ROOT | Device models and the sky130_fd_sc_hd cells at transistor level |
 | Python 3 with numpy and pytest | Measurement scripts and their tests |
 | Magic 8.3 | Draws the Gm/splitter core from layout/gm_splitter.tcl (`make layout`) |
+| Icarus Verilog 13 (iverilog, vvp) | Simulates rtl/sequencer.sv in the sequencer's benches and for the bench stimulus |
 | KLayout's Python module ($PYTHON_EXE) | The layout plot in doc/ (`make layout-png`), outside CI |
 
 The Python packages are installed from requirements.txt, in a virtual environment as .ci/run does:
@@ -87,7 +88,7 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
 
     make check
 
-`make check` runs the measurement scripts' tests, prints the open items of signoff/pending, builds the layout and then runs `signoff run` on both configurations: signoff/gemtap_core.toml, the drawn core alone (DRC, LVS and the core's tap error), and signoff/gemtap.toml, the whole circuit. `make split` runs the core's bench at one corner on the extracted core.
+`make check` runs the measurement scripts' tests, prints the open items of signoff/pending, builds the layout and then runs `signoff run` on both configurations: signoff/gemtap_core.toml, the drawn core alone (DRC, LVS and the core's tap error), and signoff/gemtap.toml, the whole circuit. `make split` runs the core's bench at one corner on the extracted core. `make logic` runs the sequencer's two Icarus benches, and `make rtl` compiles the sequencer for d_cosim.
 
 ## Ports
 
@@ -153,7 +154,7 @@ The design notes (doc/design_notes.rst) keep every design failure met so far wit
 
 ## Benches
 
-Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngspice decks at the corners and seeds that the locked rows name. Whole-circuit decks include benches/harness.inc (supplies and the CMFB operating-point helpers around benches/harness_circuit.inc, which holds 20 uA IBIAS, the floating 100 ohm source, the IP and 1 pF on each output pin) and a stimulus file from scripts/stimulus.py, which drives every control from a PWL source through 50 ohm with 100 ps edges. Every run starts with the reset window, and a sample is read 75 ns into the readout of the window after it was integrated.
+Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngspice decks at the corners and seeds that the locked rows name. Whole-circuit decks include benches/harness.inc (supplies and the CMFB operating-point helpers around benches/harness_circuit.inc, which holds 20 uA IBIAS, the floating 100 ohm source, the IP and 1 pF on each output pin) and a stimulus file from scripts/stimulus.py, which drives every control from a PWL source through 50 ohm with 100 ps edges. The script takes the level of each control at each clock from rtl/sequencer.sv simulated in Icarus (normal mode TM = 00, walk 10, plus 01), so the tap table is written once, in the RTL, and `make stimulus` rewrites the files. With no retime in these benches, the I controls change on the rising edge and the Q controls on the falling edge, half a clock after the sequencer's own launch edges. Every run starts with the reset window, and a sample is read 75 ns into the readout of the window after it was integrated.
 
 | Bench | Deck | Circuit and stimulus | Figures |
 | --- | --- | --- | --- |
@@ -161,11 +162,12 @@ Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngsp
 | image | benches/image.sp | Whole circuit, 50.78125 MHz tone, eight samples fitted by scripts/image_fit.py with an offset for each integrator and the 5 ns offset removed. The fit fails unless Q lags I | irr_db |
 | alias | benches/alias.sp | Whole circuit, 50 MHz and 65.625 MHz at two phases 90 degrees apart, one window on each integrator for each setting, in one transient with a discarded window at each tone change, worst channel and integrator | rejection_db |
 | walk | benches/walk.sp | Whole circuit in walk mode, +30 mV DC for eight windows and -30 mV for eight more after a discarded window, in one transient, levels by scripts/walk_levels.py | tap_error_pct and the eight levels of each channel |
-| settle | benches/settle.sp | Whole circuit, windows alternating code 7 and code 0 under 30 mV DC | error_pct at 40 ns against 79 ns into readout |
+| settle | benches/settle.sp | Whole circuit, every tap at +7/8 (TM = 01) under a DC input of +30 mV and -30 mV in alternate windows, stepped between the I and Q window boundaries | error_pct at 40 ns against 79 ns into readout |
 | noise | benches/noise.sp | .noise of a channel at codes 7, 4 and 5 and in reset and readout, weighted by scripts/noise_weight.py, which fails when two codes give the same gain | nf_db (an estimate) |
 | loops | benches/loops.sp, run by scripts/loops_probed.py | Middlebrook probes on the four regulated loops of both channels, with the switch gates held at the tap driver's static levels by DC sources, and on the OTA's differential and CMFB loops in readout, integration and reset. The script cuts each probe into a copy of the extracted core between the regulator and load drains and the units' gates | gm_pm_deg, ota_pm_deg, cmfb_pm_deg (worst) |
 | split | benches/split.sp | The extracted core alone (signoff/gemtap_core.toml) with steer as its load, held at the integrator's input level, +30 mV and -30 mV DC, an operating point at each code, levels by scripts/split_levels.py | tap_error_pct and the eight levels |
 | startup | benches/startup.sp | Integrator with bias and driver, 1 us supply ramp from discharged capacitors | settle_ns, the last time the output common mode is more than 10 mV from its final value or more than 20 mV from Vcm |
+| sequencer | tb/sequencer_tb.sv and tb/sequencer_reset.sv, run by scripts/logic_bench.sh | rtl/sequencer.sv in Icarus. The logic bench checks every output at every clock against a reference built from the tap definition, in every TM, across mode changes and resets in mid-run, and Q against the I word of the same clock. The reset test starts from unknown registers, with TM known and unknown before reset. With `+vcd=PATH` the logic bench dumps sequencer_tb.dut over six windows of TM = 00, for power estimation | failures, unknown_outputs |
 
 The switched-capacitor CMFB has no DC path, so the harness gives each CMFB control node its operating point through a 1 Gohm servo, which carries picoamperes in the transient. Power-up from discharged capacitors is the startup bench's job, and benches/tone_powerup.sp runs the tone from a supply ramp with no servo.
 
