@@ -10,7 +10,7 @@ import sys
 import numpy
 
 from runlog import RunLogError, main, take
-from stimulus import NORMAL_CODES
+from stimulus import SimulationError, normal_codes
 
 TAP_SECONDS = 10e-9
 
@@ -202,7 +202,11 @@ def measure(figures, folder):
     if capacitance <= 0:
         raise RunLogError("Cs must be positive")
     scale = (read_gm(folder, frequency) / capacitance) ** 2
-    taps = {kind: [steering_weight(kind, code) for code in NORMAL_CODES] for kind in KINDS}
+    try:
+        window = normal_codes()
+    except (SimulationError, ValueError) as error:
+        raise RunLogError(f"no tap table from the sequencer RTL: {error}")
+    taps = {kind: [steering_weight(kind, code) for code in window] for kind in KINDS}
     source_v2 = weighted(frequency, source_emf * scale, taps["gm"])
     if source_v2 <= 0:
         raise RunLogError("the source makes no noise")

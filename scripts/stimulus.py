@@ -87,6 +87,12 @@ def sequencer_words(mode, clocks, release_clock=0):
     return parse_words(result.stdout, clocks)
 
 
+def normal_codes():
+    """Tap codes of one counted window in normal mode, from the RTL."""
+    words = sequencer_words("normal", 2 * CLOCKS_PER_WINDOW)
+    return [tap for tap, _, _, _ in words[CLOCKS_PER_WINDOW:]]
+
+
 def control_levels(word):
     """Logic levels of TAP2, TAP1, TAP0, SEL, RD and RST from one I word."""
     tap, sel, rd, rst = word

@@ -149,6 +149,10 @@ def test_standard_normal_reads_out_window_eleven():
     assert value(sources["seli"], clock_time(11, 3)) == VDD
 
 
+def test_normal_codes_from_the_rtl():
+    assert stimulus.normal_codes() == HANN
+
+
 def test_plus_holds_every_tap_at_code_7():
     plus = read_sources(stimulus.generate("plus", 4))
     for window in (1, 2, 3, 4):
