@@ -391,8 +391,11 @@ signoff/pending that holds it.
        would change no row.
      - medium
      - The README's ports table gives today's launch edges for source-driven
-       controls. The logic fault is not built yet (fault_sequencer).
-     - logic bench, when built.
+       controls. The logic fault (tests/faults/sequencer_q_next_tap.patch)
+       decodes the Q controls from the next slot, as the I controls are, so
+       Q moves a whole clock early and leads I by half a clock.
+     - The sequencer bench: 0 failures on the RTL and 327 under the fault,
+       which signoff's fault run catches at sequencer_bench.
    * - 32
      - The cost plan did not close on its own numbers.
      - high
