@@ -14,8 +14,8 @@ CROSSINGS ?= ss_cold_rclow ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow sf_cold sf_h
 RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
-.PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split rtl \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn $(BENCHES)
+.PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic $(BENCHES)
 
 all: tone
 
@@ -25,12 +25,6 @@ all: tone
 # sequencer in Icarus, so each target builds both first.
 $(BENCHES): layout rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@
-
-# SEQUENCER
-# d_cosim loads the compiled RTL from build/rtl.
-rtl:
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/sequencer.vvp benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # LAYOUT
 # Magic draws the core from the kit's device cells. Its input is closed, so a
@@ -50,6 +44,15 @@ layout-png: layout
 # The core's own bench at one corner, on the extracted core.
 split: layout
 	signoff sim $(CORE_CONFIG) split --corner $(CORNER) --out build/sim/split
+
+# SEQUENCER
+# The compiled RTL that d_cosim loads, and the two Icarus benches, which print
+# the sequencer rows' figures.
+rtl:
+	mkdir -p build/rtl && iverilog -g2012 -o build/rtl/sequencer.vvp benches/sequencer_cosim.sv rtl/sequencer.sv
+
+logic:
+	sh scripts/logic_bench.sh sequencer_tb sequencer_reset
 
 # RECORDED CASES
 # Run once and recorded, outside CI. The image case runs the first two seeds,
@@ -107,6 +110,7 @@ pending:
 	@cat signoff/pending
 
 # GENERATED FILES
+# The control levels come from simulating rtl/sequencer.sv in Icarus.
 stimulus:
 	$(PYTHON) scripts/stimulus.py --standard benches/stimulus
 	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --out benches/stimulus/normal_duty49.inc
