@@ -113,7 +113,7 @@ pending:
 # The control levels come from simulating rtl/sequencer.sv in Icarus.
 stimulus:
 	$(PYTHON) scripts/stimulus.py --standard benches/stimulus
-	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --out benches/stimulus/normal_duty49.inc
+	$(PYTHON) scripts/stimulus.py --mode normal --windows 10 --clock-high-ps 4900 --retime --out benches/stimulus/normal_duty49.inc
 	$(PYTHON) scripts/stimulus.py --mode normal --windows 5 --power-up-windows 10 --ramp-ps 1000000 \
 		--out benches/stimulus/normal_powerup.inc
 

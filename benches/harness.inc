@@ -1,5 +1,5 @@
-* The including deck drives srcp-srcn, clk_drive, rst_n, tm1 and tm0 with its
-* own sources.
+* The including deck drives srcp-srcn, clk and the controls at the retime
+* inputs with its own sources, or includes benches/sequencer.inc.
 
 .include benches/harness_circuit.inc
 .include benches/supplies.inc

@@ -1,8 +1,8 @@
-* The including deck supplies vdd, vddd and ibias and drives srcp-srcn,
-* clk_drive, rst_n, tm1 and tm0 with its own sources.
+* The including deck supplies vdd, vddd and ibias and drives srcp-srcn, clk
+* and the controls at the retime inputs with its own sources, or includes
+* benches/sequencer.inc.
 
 .include benches/harness_board.inc
-.include benches/sequencer.inc
 
 * DEVICE UNDER TEST
 Xdut inp inn outip outin outqp outqn ibias clk tapi2 tapi1 tapi0 seli rdi rsti

@@ -1,12 +1,12 @@
 gemtap image: 50.78125 MHz tone, one baseband cycle in eight samples, reset window plus nine
 
 .include benches/harness.inc
+.include benches/stimulus/normal_retime.inc
 
-* CLOCK, RESET AND MODE
-Vclk clk_drive 0 PULSE({vdd} 0 5n 100p 100p 4.9n 10n)
-Vrst_n rst_n 0 PWL(0 0 1n 0 1.1n {vdd})
-Vtm1 tm1 0 0
-Vtm0 tm0 0 0
+* CONTROLS
+* Sources written from the RTL, with each edge where the sequencer launches
+* it, drive retime. The sequencer is left out of this bench because d_cosim
+* doubles the time points of a run.
 
 * TONE
 Vsrc srcp srcn SIN(0 0.1 50.78125e6 0 0 30)

@@ -1,6 +1,7 @@
 gemtap modes: walk, every tap +7/8 and normal mode from the sequencer under 30 mV DC, reset window plus ten
 
 .include benches/harness.inc
+.include benches/sequencer.inc
 
 * CLOCK, RESET AND MODE
 * TM is sampled 5 ns before each window boundary, so each change here, in the

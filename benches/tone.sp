@@ -1,6 +1,7 @@
 gemtap tone: 100 mV 50 MHz tone, reset window plus five
 
 .include benches/harness.inc
+.include benches/sequencer.inc
 
 * CLOCK, RESET AND MODE
 Vclk clk_drive 0 PULSE({vdd} 0 5n 100p 100p 4.9n 10n)

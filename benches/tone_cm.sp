@@ -1,6 +1,7 @@
 gemtap tone with the source common mode 5 mV above the Gm source node, reset window plus five
 
 .include benches/harness.inc
+.include benches/sequencer.inc
 
 * CLOCK, RESET AND MODE
 Vclk clk_drive 0 PULSE({vdd} 0 5n 100p 100p 4.9n 10n)

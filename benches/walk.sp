@@ -1,12 +1,12 @@
 gemtap walk: every tap level under +30 mV and then -30 mV DC in one transient, reset window plus eighteen
 
 .include benches/harness.inc
+.include benches/stimulus/walk_retime.inc
 
-* CLOCK, RESET AND MODE
-Vclk clk_drive 0 PULSE({vdd} 0 5n 100p 100p 4.9n 10n)
-Vrst_n rst_n 0 PWL(0 0 1n 0 1.1n {vdd})
-Vtm1 tm1 0 {vdd}
-Vtm0 tm0 0 0
+* CONTROLS
+* Sources written from the RTL, with each edge where the sequencer launches
+* it, drive retime. The sequencer is left out of this bench because d_cosim
+* doubles the time points of a run.
 
 * DC INPUT
 * The input steps to -30 mV 100 ns into window 9, which is discarded. The step
