@@ -229,6 +229,83 @@ pair spread, 0.066 % of settling error and 0.12 % of tap error in walk mode
 (`signoff sim recorded/crossed.toml tone settle walk --corner sf_cold
 --samples 0`, commit 443350f), each within its row.
 
+Tap driver behind retime
+------------------------
+
+With retime in gemtap, `make driver` runs the sequencer in d_cosim into
+retime and two tap drivers, each with its own core, steer and gate loads, so
+the I and Q figures come from the same run. The sequencer sets RD and RST, so
+they leave retime on the same edge, and the bench no longer puts RST 300 ps
+ahead of RD or behind it. Every one of the 33 tap changes on each side was
+found in its 5 ns window, the first I gate edge at 160.5 to 160.9 ns, so the
+reset window of the RTL ends at 160 ns as the stimulus's did. The Q figures
+carry _q, and the skew is each Q part-gate and SEL edge at mid-rail less its
+I edge and 5 ns, the worst of the rising and of the falling edges with its
+sign (positive for a Q edge late).
+
+Before is the source-driven bench of commit cb8a442 and after is commit
+d51c6b3, both run with `signoff sim recorded/cases.toml driver --corner C`
+at the four locked corners, with the kit's netlists. Overlaps, gaps and the
+release of the start-up reset (rsta falling after 160 ns) are in ps, the
+dip and glitches in mV and the charges in fC.
+
+=================  =======  ======  =====  ===========  =========  ===========  ===========  =======
+Run                Overlap  Return  Dip    Glitch       Idle gap   Tap charge   SEL charge   Release
+                                           lead / lag   lead/lag   cm / diff    cm / diff
+=================  =======  ======  =====  ===========  =========  ===========  ===========  =======
+tt, before         26.8     127.5   84.4   0.55 / 0.49  393 / 392  0.69 / 0.50  0.09 / 0.24  337
+tt, after          25.2     133.4   84.9   0.44 / 0.44  393 / 393  0.98 / 0.47  0.70 / 0.25  555
+ss_cold, before    29.9     145.6   74.1   0.30 / 0.26  743 / 741  0.38 / 0.41  0.17 / 0.22  467
+ss_cold, after     28.2     163.0   74.6   0.26 / 0.26  742 / 742  1.40 / 0.50  2.12 / 0.28  783
+ss_hot, before     44.2     173.2   75.5   0.42 / 0.39  626 / 624  0.66 / 0.43  0.16 / 0.26  454
+ss_hot, after      43.6     182.3   75.8   0.39 / 0.40  625 / 625  0.98 / 0.44  0.65 / 0.27  767
+ff_cold, before    2.6      114.0   100.1  0.56 / 0.49  269 / 269  2.15 / 0.70  2.37 / 0.08  275
+ff_cold, after     1.2      121.1   101.5  0.48 / 0.46  269 / 269  1.69 / 0.66  0.94 / 0.11  432
+=================  =======  ======  =====  ===========  =========  ===========  ===========  =======
+
+The Q side of the same runs:
+
+=======  =======  ======  =====  ===========  =========  ===========  ===========  =======
+Corner   Overlap  Return  Dip    Glitch       Idle gap   Tap charge   SEL charge   Release
+                                 lead / lag   lead/lag   cm / diff    cm / diff
+=======  =======  ======  =====  ===========  =========  ===========  ===========  =======
+tt       25.3     133.8   84.8   0.43 / 0.44  393 / 393  0.96 / 0.47  0.82 / 0.27  557
+ss_cold  25.3     165.0   74.7   0.24 / 0.24  742 / 742  2.23 / 0.51  1.11 / 0.28  787
+ss_hot   43.7     180.3   75.8   0.38 / 0.39  625 / 625  0.71 / 0.45  0.27 / 0.27  765
+ff_cold  1.2      122.9   102.8  0.48 / 0.48  269 / 269  1.91 / 0.66  0.12 / 0.16  436
+=======  =======  ======  =====  ===========  =========  ===========  ===========  =======
+
+The Q gates' skew, in ps:
+
+=======  ====================  ====================  ===============  ===========
+Corner   Rising                Falling               SEL alone        iq_skew_ps
+         (iq_skew_rise_ps)     (iq_skew_fall_ps)     (iq_skew_sel_ps)
+=======  ====================  ====================  ===============  ===========
+tt       -3.3                  -3.9                  1.0              -3.9
+ss_cold  5.3                   5.6                   4.8              5.6
+ss_hot   -7.4                  -8.5                  -5.1             -8.5
+ff_cold  5.4                   6.3                   5.1              6.3
+=======  ====================  ====================  ===============  ===========
+
+Make-before-break holds on both sides at the four corners. The I part gates
+lose 0.6 to 1.7 ps and keep 1.2 ps at ff_cold, at the window edge that set
+the 2.6 ps before (S4A on against C4B off). The Q part gates read the same
+but at ss_cold, where they keep 25.3 ps against 28.2 ps. The returns gain 6
+to 19 ps. The dips move by 2.7 mV at most, the glitches fall by up to
+0.12 mV and the idle gaps move by 2 ps at most. The charge between an
+integrator's inputs moves by 0.1 fC at most. The common-mode charge moves
+more: 0.7 to 2.2 fC at a tap change against 0.4 to 2.2 fC before (2.2 fC
+on the Q side at ss_cold against 0.38 fC), and 0.1 to 2.1 fC at a SEL change
+against 0.09 to 2.4 fC. We have not found the cause, and it reaches both
+integrators alike. The start-up reset is released 160 to 320 ps later, which
+is retime's delay from the clock edge. The Q gates follow the I gates by 5 ns
+within -8.5 to +6.3 ps, under the 20 ps that costs 0.006 rad of the image
+budget.
+
+A run took 202 s at tt and 214 to 254 s at the other corners, against 49 to
+59 s before, since the bench now holds two drivers, two cores, retime and the
+sequencer.
+
 Time step
 ---------
 
