@@ -568,3 +568,90 @@ Recorded tone_cm run stopped by the extracted core
    the source nodes at the input pins, where the floating source carries no
    DC current, and read 0.52405 V on commit 3400a5b against 0.52395 V from
    the schematic's inner nodes before (recorded runs).
+
+retime
+------
+
+retime passes the six I controls on the rising CLK edge and the six Q
+controls on the falling edge, so the Q gates follow the I gates by the
+clock's high time whatever the routed sequencer's delays. Each bit is a
+clocked-inverter (C2MOS) flip-flop of 12 devices: an input inverter, a
+master and a slave clocked inverter and an output inverter sized as an
+inv_2. The Q flops are the same cell with the clock pair swapped. The pair
+comes from CLK through two stages on each side (an inverter and a driver
+for the true phase, an always-on transmission gate and an equal driver for
+the complement), and a cross-coupled pair at the drivers pulls the two
+crossings together. Every output is loaded as one inv_4 input: SEL meets the
+inv_4 of tap_driver, and TAP2 (an inv_2) and the other bits (an inv_1) each
+carry a dummy inverter with its output left open that makes up the
+difference. Each of the twelve wires to the drivers carries an estimated
+10 fF.
+
+retime holds 176 transistors: 144 in the flops, 12 in the clock pair and 20
+in the dummy loads. The whole circuit goes from 1279 to 1455 transistors
+with the core counted as its 23-device schematic, or from 1323 to 1499 as
+simulated, with the extracted core's 45 devices. The sky130_fd_sc_hd cells
+are counted device by device from the kit's netlists.
+
+Latch lost its hold against the sequencer's launch
+   The first cell was a clocked-inverter latch (6 devices a bit), the I
+   latches transparent while CLK is high. The sequencer launches the I
+   controls on the falling edge, which is the latch's closing edge, and in
+   d_cosim its outputs start to move 2 ps after CLK passes mid-rail, with a
+   100 ps ramp. The clock pair turns the latch off 95 ps (ff_cold) to 164 ps
+   (ss_cold) after that crossing, so the new data reached the storage node
+   first. At ss_cold every rising I output moved at the falling edge, 5 ns
+   early, and at ff_cold the storage node moved 0.6 V without flipping the
+   output. A flip-flop samples its input at the rising edge only, half a
+   clock from either sequencer launch, so retime is now master-slave and its
+   timing no longer rests on the sequencer's minimum clock-to-output delay.
+   It costs 72 more devices than the latches. The C2MOS stages stay off
+   while both phases are high or both low, so the new data does not race
+   through the slave at the falling edge.
+
+Falling edges of the Q outputs late
+   With the first stage of the true phase an inv_1, which drives the large
+   driver's gate, and the transmission gate sized as that inv_1, the true
+   phase fell 32 ps later after the falling CLK edge than the complement
+   fell after the rising one at tt. Every falling Q output was 25 to 30 ps
+   late against its I output, while the rising outputs agreed within 4 ps.
+   The first inverter is now 3.2/1.4 um with balanced edges and the
+   transmission gate 2/1.3 um to match it, and a cross-coupled pair at the
+   drivers halved the spread that was left at the cold corners. A bench of
+   retime alone, with kit inverters as loads and the sequencer in d_cosim,
+   reads every Q output within -8.0 to +6.2 ps of its I output plus 5 ns
+   over the four locked corners, -11.5 ps at fs, 1.62 V, 85 C and +10.7 ps
+   at sf, 1.62 V, -40 C. What is left follows the switching threshold of
+   the first stages against the 100 ps CLK edges, so at one corner both
+   edges move the same way.
+
+Held nodes at the fast hot corner
+   The master holds for the half clock in which its phase is opaque, and the
+   slave for the other half. At ff, 85 C and 1.98 V a held master node
+   ended that half clock 38 mV inside its rail. A held slave node
+   starts 0.12 V beyond its rail from the clock feedthrough and drifted
+   71 mV back, so it stayed beyond the rail. The cells need no keeper.
+
+Unknown state at start-up
+   The flops' operating point is arbitrary: in the bench of retime alone it
+   put every I output high (SEL = 1) and every Q output low. The sequencer
+   drives its reset values (SEL = 0, RD = RST = 1) while RST_N is low, and
+   the Q flops pass them at the first falling CLK edge and the I flops at the
+   first rising edge, 5 ns and 10 ns into the run. The reset window lasts
+   until 160 ns, and after power-up RD and RST stay asserted for 600 ns, so
+   the unknown state never reaches a counted window.
+
+Cost of retime in a whole-circuit run
+   A copy of the tone deck with the sequencer in d_cosim was run at tt with
+   gemtap and with iq_pair in its place, both at once on one machine, with
+   ngspice's own accounting. retime took the run from 210 s to 310 s
+   (+47 %), with 18560 time points against 15197 and 82780 iterations
+   against 60161, while it adds 13 % of the transistors. Its flops and clock
+   pair switch a few hundred picoseconds after each CLK edge, away from the
+   breakpoints of the sources, so the step is cut twice at every edge. The
+   same pair of runs with the standard stimulus took 91 s and 147 s (+62 %),
+   but there the controls change on the capturing edge and the flops took
+   them a clock late, so only its time is of use. The sequencer in d_cosim
+   costs more than retime: the tone deck on iq_pair took 91 s with the
+   stimulus and 210 s with the sequencer, whose events add time points
+   (15197 against 5910).
