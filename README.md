@@ -11,11 +11,11 @@ The taps are built by a 3-bit binary current splitter. A regulated-cascode Gm dr
                                                                           |
  INP/INN --+--> [gm_splitter] --6 parts--> [steer] ---> [integrator A] --+
            |                                |  \-----> [integrator B] --+--> [readout + Ch] --> OUTIP/OUTIN
-           |                          [tap_driver] <-- TAPI[2:0] SELI RDI RSTI CLK
+           |                          [tap_driver] <-- [retime] <-- TAPI[2:0] SELI RDI RSTI CLK
            |
            +--> [gm_splitter] --6 parts--> [steer] ---> [integrator A] --+
                                             |  \-----> [integrator B] --+--> [readout + Ch] --> OUTQP/OUTQN
-                                      [tap_driver] <-- TAPQ[2:0] SELQ RDQ RSTQ CLK
+                                      [tap_driver] <-- [retime] <-- TAPQ[2:0] SELQ RDQ RSTQ CLK
 ```
 
 ## Results
@@ -97,13 +97,13 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
 | OUTIP, OUTIN, OUTQP, OUTQN | out | Held samples on Ch, each pin loaded by up to 1 pF |
 | IBIAS | in | 20 uA sunk into a diode-connected NMOS |
 | CLK | in | 100 MHz, 100 ps edges, 50 +/- 1% duty cycle |
-| TAPI[2:0], SELI, RDI, RSTI | in | I controls, change on the rising CLK edge (Control sequence) |
-| TAPQ[2:0], SELQ, RDQ, RSTQ | in | Q controls, the same sequence 5 ns later, on the falling CLK edge |
-| VDD, VDDD, VSS | supply | 1.62 to 1.98 V. VDDD feeds tap_driver only |
+| TAPI[2:0], SELI, RDI, RSTI | in | I controls, change on the falling CLK edge and take effect on the next rising edge (Control sequence) |
+| TAPQ[2:0], SELQ, RDQ, RSTQ | in | Q controls, the same sequence half a clock later: they change on the rising edge and take effect on the falling edge |
+| VDD, VDDD, VSS | supply | 1.62 to 1.98 V. VDDD feeds retime and tap_driver only |
 
 ## Control sequence
 
-The controls are plain logic levels on VDDD. Until the sequencer is built, the user drives them. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. The I controls change at the rising CLK edge, with edges of 100 ps or less. The Q controls follow exactly the same sequence 5 ns later, at the falling edge, because that delay is the 90 degrees between I and Q at 50 MHz: 20 ps of skew between the I and Q control edges costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows. tap_driver decodes the controls without a clock, so the control edges themselves set the tap timing, and CLK clocks only the CMFB phases.
+The controls are plain logic levels on VDDD. Until the sequencer is built, the user drives them. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. retime passes every I control on the rising CLK edge and every Q control on the falling edge, so the Q gates follow the I gates by the clock's high time, 5 ns, which is the 90 degrees between I and Q at 50 MHz. Each control must therefore change half a clock ahead of the edge that passes it: the I controls on the falling edge and the Q controls on the rising edge, with edges of 100 ps or less. 20 ps of skew between the I and Q gates costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows, and the driver bench reads -8.5 to +6.3 ps at the locked corners (Recorded runs, Tap driver behind retime). tap_driver decodes retime's outputs without a clock, and CLK clocks only retime and the CMFB phases.
 
 | Clock k of the window | 0 to 7 | 8 to 14 | 15 |
 | --- | --- | --- | --- |
@@ -142,12 +142,13 @@ Each leaf block is one hand-written SPICE subcircuit with the reason for each si
 | --- | --- | --- |
 | gm_splitter | spice/gm_splitter.spice, layout/gm_splitter.tcl | Per side a 500 ohm res_high_po input resistor, seven equal low-Vt units in groups of 4, 2 and 1, a low-Vt regulating amplifier with a PMOS load and a degenerated sink. Drawn common-centroid, and simulated as extracted |
 | steer | spice/steer.spice | 56 equal low-Vt NMOS part switches, each part passing through one switch per unit (4, 2 and 1) on each of its four paths, and 8 low-Vt PMOS return switches |
+| retime | spice/retime.spice | Twelve clocked-inverter flip-flops, the I controls passed on the rising CLK edge and the Q controls on the falling edge, from one complementary clock pair. Every output is loaded as one inv_4 input |
 | tap_driver | spice/tap_driver.spice | sky130_fd_sc_hd cells that decode the controls into make-before-break switch gates, readout and reset gates and the CMFB phases |
 | integrator | spice/integrator.spice | Recycling folded-cascode OTA with a low-Vt input pair, switched-capacitor CMFB, two 27.5 pF MIM feedback capacitors and low-Vt reset gates |
 | readout | spice/readout.spice | Low-Vt transmission gates to each pin and an 8 pF MIM hold capacitor at each pin |
 | bias | spice/bias.spice | Mirrors from IBIAS, the matched degenerated PMOS returns, Vcm from a matched poly divider |
 | channel | spice/channel.spice | One channel, with estimated wire loads on the long nets between blocks |
-| gemtap | spice/gemtap.spice | Bias and the I and Q channels |
+| gemtap | spice/gemtap.spice | retime ahead of iq_pair, which holds the bias and the I and Q channels |
 
 The design notes (doc/design_notes.rst) keep every design failure met so far with its cause and fix, and the design review (doc/design_review.rst) keeps each fault found in the plan with the bench that covers it.
 
