@@ -1,12 +1,13 @@
 .subckt retime_flop D CK CK_B Q VDDD VSS
 
 * INPUT
-XMip data_b D VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.89 ps=1.89 ; minimum, drives one master
+XMip data_b D VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.89 ps=1.89 ; small, its edge has half a clock to settle
 XMin data_b D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * MASTER
-* Transparent while CK is low. Clock devices sit next to the storage node.
-XMmdp master_p data_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.89 ps=1.89 ; drives one slave
+* Transparent while CK is low. The clock devices sit next to the storage
+* node, so that a data edge while the stage is off moves only the inner node.
+XMmdp master_p data_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.89 ps=1.89 ; drives only the slave's data gates
 XMmcp master CK master_p VDDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.89 ps=1.89 ; as XMmdp
 XMmcn master CK_B master_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMmdn master_n data_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
