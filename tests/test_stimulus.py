@@ -131,7 +131,7 @@ def test_walk_holds_one_code_per_window():
 
 
 def test_standard_walk_repeats_every_code_on_its_own_integrator():
-    sources = read_sources(stimulus.generate("walk", stimulus.STANDARD_SET["walk"]))
+    sources = read_sources(stimulus.generate("walk", stimulus.RETIMED_SET["walk"]))
     for level in range(8):
         positive = level + 1
         negative = 17 if level == 0 else 9 + level
@@ -224,6 +224,30 @@ def test_default_matches_the_committed_files():
         path = f"benches/stimulus/{mode}.inc"
         command = f"python3 scripts/stimulus.py --mode {mode} --windows {windows} --out {path}"
         assert stimulus.generate(mode, windows, command) == (folder / f"{mode}.inc").read_text(), mode
+    for mode, windows in stimulus.RETIMED_SET.items():
+        path = f"benches/stimulus/{mode}_retime.inc"
+        command = f"python3 scripts/stimulus.py --mode {mode} --windows {windows} --retime --out {path}"
+        assert stimulus.generate(mode, windows, command, retime=True) == (folder / f"{mode}_retime.inc").read_text(), mode
+
+
+def test_retime_moves_each_word_to_its_launch_edge():
+    plain = read_sources(stimulus.generate("normal", 2))
+    early = read_sources(stimulus.generate("normal", 2, retime=True))
+    for window in (1, 2):
+        for clock in range(16):
+            # I launched on the falling edge 5 ns ahead, Q on the rising edge.
+            for offset in (1e-9, 4e-9):
+                assert code(early, "i", clock_time(window, clock, offset - 5e-9)) == code(plain, "i", clock_time(window, clock, offset))
+                assert code(early, "q", clock_time(window, clock, offset)) == code(plain, "q", clock_time(window, clock, offset + 5e-9))
+            assert value(early["seli"], clock_time(window, clock, -4e-9)) == value(plain["seli"], clock_time(window, clock, 1e-9))
+    # The first I edge after reset is the falling edge at 5 ns, not 10 ns.
+    assert value(early["seli"], clock_time(1, 0, -4.95e-9)) == pytest.approx(VDD / 2)
+    assert value(plain["seli"], clock_time(1, 0, 0.05e-9)) == pytest.approx(VDD / 2)
+
+
+def test_retime_sources_take_no_power_up():
+    with pytest.raises(ValueError):
+        stimulus.generate("normal", 2, power_up=1, retime=True)
 
 
 def test_short_clock_high_time_moves_q_and_the_falling_edge():
