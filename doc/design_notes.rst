@@ -568,3 +568,104 @@ Recorded tone_cm run stopped by the extracted core
    the source nodes at the input pins, where the floating source carries no
    DC current, and read 0.52405 V on commit 3400a5b against 0.52395 V from
    the schematic's inner nodes before (recorded runs).
+
+Sequencer flow
+--------------
+
+scripts/flow.sh runs the kit's stock OpenROAD flow (sky130hd) on
+rtl/sequencer.sv into build/flow, with flow/config.mk and
+flow/constraint.sdc. OpenSTA then times the routed netlist with the flow's
+extracted parasitics at the slow corner (ss_n40C_1v60) and the fast corner
+(ff_n40C_1v95), and takes its power at tt_025C_1v80 with the activity of the
+logic bench's VCD. The script prints the flow rows' figures and fails when a
+tool, a report, the VCD or a figure is missing. The flow's `make lvs` is not
+run, because the kit's deck cannot read the cells' CDL.
+
+The constraints follow retime, whose latches capture the controls. The I
+latches are transparent while CLK is high, so an I control launched on a
+falling edge must arrive before the next rising edge, and must not change
+before the latch closes at the falling edge on which it was launched. The Q
+controls are the mirror image.
+
+==========================  ==========================  ==================================================
+Constraint                  Value                       Reason
+==========================  ==========================  ==================================================
+CLK                         10 ns
+Derate                      0.95 early, 1.05 late       The flow rows' definition
+Setup uncertainty           0.1 ns                      A 49/51 clock moves the falling edge by 0.1 ns,
+                                                        which every half-clock path loses
+I controls, setup           0.5 ns before the rising    Settled ahead of the opening edge, so that the
+                            edge                        clock times each control edge (dlxtp_1 needs
+                                                        0.04 ns at ss_n40C_1v60)
+I controls, hold            0.3 ns after the falling    retime's clock pair and its latch's own hold
+                            edge                        (0.02 ns for dlxtp_1) at the fast corner
+Q controls                  The same, edges swapped     Launched on the rising edge
+Output load                 5 fF                        One latch input (1.8 fF for dlxtp_1) and its wire
+Input drive                 buf_4                       The IP's pins
+RST_N                       Bounded by 10 ns, no hold   Asynchronous, and the synchroniser (arm, run)
+                                                        takes its release at any time
+TM                          1 ns after the rising       Quasi-static and read on the falling edge at a
+                            edge, 0 ns at least         window boundary, taken from logic on CLK
+==========================  ==========================  ==================================================
+
+So retime is budgeted to close its latches within 0.3 ns of CLK at the fast
+corner, and may ask for its data 0.5 ns ahead of the opening edge.
+
+The run of commit 966e461 gave the figures below, with the 5 % derate. The
+smallest clock-to-output at the fast corner is 0.53 ns for the I controls
+and 0.50 ns for the Q controls, against the 0.3 ns budgeted for retime. The
+worst setup path runs from TM to TAPI, and the worst hold path from arm to
+run.
+
+=========================  ===========  ===========
+Worst slack (ns)           slow         fast
+=========================  ===========  ===========
+Setup, every path          1.541        3.381
+Hold, every path           0.598        0.179
+Setup, I controls          1.841        3.676
+Hold, I controls           1.405        0.230
+Setup, Q controls          2.067        3.733
+Hold, Q controls           1.240        0.198
+=========================  ===========  ===========
+
+The routed block has 119 cells (24 flip-flops, 31 taps, 17 timing-repair
+buffers and 4 clock buffers among them) in 1199 um2, on a die of 3217 um2,
+and the router left no violation. Its power at tt and 1.8 V is 0.265 mW
+over the six normal-mode windows that the logic bench dumps (taken with a
+draft of tb/sequencer_tb.sv before the bench was committed), which would
+bring the IP's 8.36 mW (power row) to about 8.63 mW against 9 mW. The whole script takes
+about 40 s of wall time and 50 CPU-seconds on two cores.
+
+Met3 spacing fault at the pins
+   With the default spacing of two tracks the pins sat 1.36 um apart on met3
+   at the die's edge, and the router still had one met3 spacing violation
+   between CLK and SELI after 60 iterations, the later ones about 2 minutes
+   each, when the run was stopped. The pins are placed four tracks apart
+   (PLACE_PINS_ARGS), and routing is clean from its second iteration.
+
+Slow corner
+   At 1.6 V the kit's cold slow view is slower than its hot one. On the
+   same netlist the worst setup slack was 1.33 ns with ss_n40C_1v60 and
+   1.66 ns with ss_100C_1v60, so the flow's slow corner is the cold one, as
+   at ss_cold.
+
+Hold buffer on TM
+   With TM's input delay counted from the falling edge that reads it, its
+   minimum of 0 ns failed hold against the clock tree's latency, and the
+   flow put a 1.2 ns dlygate4sd3_1 on TM, which then set the worst setup
+   slack. TM is now counted from the rising edge, half a clock away.
+
+Register activity lost in OpenSTA
+   OpenSTA's read_vcd matched only the 16 ports, and the registers took a
+   propagated default (10 million toggles a second on arm, none on
+   slot[0]), which gave 0.16 mW. scripts/vcd_activity.py now writes each
+   bit's toggle rate and duty from the VCD, and flow/power.tcl puts them on
+   the driver of the net of that name. 39 of the 41 bits match. sel and
+   sel_next are not in the netlist, because synthesis merged sel with SELI.
+
+Falling-edge registers that reset to 1
+   sky130hd has no falling-edge flip-flop with a set, so RDI, RSTI,
+   TAPI[2], slot[1] and resetting are rising-edge dfstp_1 cells, each behind
+   a clock inverter of its own (0.1 ns at the slow corner). Three I controls
+   therefore launch later than the other three. retime passes every control
+   on its own clock edge, so this skew does not reach the I/Q timing.
