@@ -668,11 +668,14 @@ logic bench's VCD. The script prints the flow rows' figures and fails when a
 tool, a report, the VCD or a figure is missing. The flow's `make lvs` is not
 run, because the kit's deck cannot read the cells' CDL.
 
-The constraints follow retime, whose latches capture the controls. The I
-latches are transparent while CLK is high, so an I control launched on a
-falling edge must arrive before the next rising edge, and must not change
-before the latch closes at the falling edge on which it was launched. The Q
-controls are the mirror image.
+The constraints follow retime, whose flip-flops capture the controls. An I
+control launched on a falling edge must arrive before the next rising edge,
+on which its flip-flop takes it, and must not change until that flip-flop's
+hold has passed. The Q controls are the mirror image. The first cut was
+constrained for latches, which close on the launching edge (hold 0.3 ns after
+the falling edge), and met that too (0.230 ns and 0.198 ns at the fast
+corner). Once retime became flip-flops, the hold check moved to the
+capturing edge, half a clock after the launch.
 
 ==========================  ==========================  ==================================================
 Constraint                  Value                       Reason
@@ -681,13 +684,12 @@ CLK                         10 ns
 Derate                      0.95 early, 1.05 late       The flow rows' definition
 Setup uncertainty           0.1 ns                      A 49/51 clock moves the falling edge by 0.1 ns,
                                                         which every half-clock path loses
-I controls, setup           0.5 ns before the rising    Settled ahead of the opening edge, so that the
-                            edge                        clock times each control edge (dlxtp_1 needs
-                                                        0.04 ns at ss_n40C_1v60)
-I controls, hold            0.3 ns after the falling    retime's clock pair and its latch's own hold
-                            edge                        (0.02 ns for dlxtp_1) at the fast corner
+I controls, setup           0.5 ns before the rising    retime's clock pair and its flip-flop's setup
+                            edge
+I controls, hold            0.3 ns after the rising     retime's clock pair and its flip-flop's hold
+                            edge
 Q controls                  The same, edges swapped     Launched on the rising edge
-Output load                 5 fF                        One latch input (1.8 fF for dlxtp_1) and its wire
+Output load                 5 fF                        One flip-flop input in retime and its wire
 Input drive                 buf_4                       The IP's pins
 RST_N                       Bounded by 10 ns, no hold   Asynchronous, and the synchroniser (arm, run)
                                                         takes its release at any time
@@ -695,14 +697,9 @@ TM                          1 ns after the rising       Quasi-static and read on
                             edge, 0 ns at least         window boundary, taken from logic on CLK
 ==========================  ==========================  ==================================================
 
-So retime is budgeted to close its latches within 0.3 ns of CLK at the fast
-corner, and may ask for its data 0.5 ns ahead of the opening edge.
-
-The run of commit 966e461 gave the figures below, with the 5 % derate. The
-smallest clock-to-output at the fast corner is 0.53 ns for the I controls
-and 0.50 ns for the Q controls, against the 0.3 ns budgeted for retime. The
-worst setup path runs from TM to TAPI, and the worst hold path from arm to
-run.
+A run of scripts/flow.sh on commit df4f1d6 gave the figures below, with the
+5 % derate. The worst setup path runs from TM to TAPI, and the worst hold
+path from arm to run.
 
 =========================  ===========  ===========
 Worst slack (ns)           slow         fast
@@ -710,18 +707,17 @@ Worst slack (ns)           slow         fast
 Setup, every path          1.541        3.381
 Hold, every path           0.598        0.179
 Setup, I controls          1.841        3.676
-Hold, I controls           1.405        0.230
+Hold, I controls           6.405        5.230
 Setup, Q controls          2.067        3.733
-Hold, Q controls           1.240        0.198
+Hold, Q controls           6.240        5.198
 =========================  ===========  ===========
 
 The routed block has 119 cells (24 flip-flops, 31 taps, 17 timing-repair
 buffers and 4 clock buffers among them) in 1199 um2, on a die of 3217 um2,
 and the router left no violation. Its power at tt and 1.8 V is 0.265 mW
-over the six normal-mode windows that the logic bench dumps (taken with a
-draft of tb/sequencer_tb.sv before the bench was committed), which would
-bring the IP's 8.36 mW (power row) to about 8.63 mW against 9 mW. The whole script takes
-about 40 s of wall time and 50 CPU-seconds on two cores.
+over the six normal-mode windows that the logic bench dumps, the same on
+the committed bench. The whole script took 48 s of wall time and 61
+CPU-seconds with two cores.
 
 Met3 spacing fault at the pins
    With the default spacing of two tracks the pins sat 1.36 um apart on met3
