@@ -656,6 +656,37 @@ Cost of retime in a whole-circuit run
    stimulus and 210 s with the sequencer, whose events add time points
    (15197 against 5910).
 
+Sequencer in the circuit
+------------------------
+
+benches/sequencer.inc runs rtl/sequencer.sv in Icarus through d_cosim, with
+one input vector (CLK, RST_N, TM) and one output vector (the twelve
+controls). The inputs are read at mid-supply by an adc_bridge and the
+controls leave through dac_bridges with 100 ps edges into retime. The tone
+bench, at every corner, and the modes bench run it. At tt the tone reads
+9.843 dB and a pair spread of 0.075 %, against 9.838 dB and 0.087 % with
+sources and no retime (signoff sim at tt, commit f9ab817, against the CI run
+of 9091817), and the modes bench reads each walk step within 0.3 % of the
+mean step, +7/8 within 0.01 % of the walk's code 7 and normal mode under DC
+at 0.47 % of full scale.
+
+Time points of d_cosim
+   Any event-driven element clocked at the CLK edges doubles the time points
+   of a whole-circuit run. Copies of the tone deck on iq_pair were run to
+   300 ns at tt, each against the same deck with sources (1972 time points,
+   315 of them rejected): an adc_bridge on CLK feeding one digital buffer
+   took 4279 (1034 rejected), the bridge with the sequencer 4567, and the
+   sequencer and dac_bridges on dummy loads 4769. A d_source clock read from
+   a file in place of the adc_bridge took 4837, and bridge and d_cosim
+   delays of 300 ps in place of 1 ps took 5344 and 5710. A clock generated
+   inside the Verilog stopped the Icarus shim with time reversal errors, as
+   ngspice rejected steps behind Icarus's time. So the sequencer runs only
+   in the tone and modes benches, and the image and walk benches, which make
+   24 of the runs, drive retime from sources written from the RTL, each edge
+   where the sequencer launches it. Their figures rest on retime and on the
+   words the RTL gives, not on the sequencer's routed delays, which retime
+   removes.
+
 Sequencer flow
 --------------
 

@@ -11,12 +11,14 @@ The taps are built by a 3-bit binary current splitter. A regulated-cascode Gm dr
                                                                           |
  INP/INN --+--> [gm_splitter] --6 parts--> [steer] ---> [integrator A] --+
            |                                |  \-----> [integrator B] --+--> [readout + Ch] --> OUTIP/OUTIN
-           |                          [tap_driver] <-- [retime] <-- TAPI[2:0] SELI RDI RSTI CLK
-           |
-           +--> [gm_splitter] --6 parts--> [steer] ---> [integrator A] --+
+           |                          [tap_driver] <-- [retime] <-- TAPI[2:0] SELI RDI RSTI <--+
+           |                                                                                  |
+           +--> [gm_splitter] --6 parts--> [steer] ---> [integrator A] --+                    [sequencer] <-- CLK RST_N TM[1:0]
                                             |  \-----> [integrator B] --+--> [readout + Ch] --> OUTQP/OUTQN
-                                      [tap_driver] <-- [retime] <-- TAPQ[2:0] SELQ RDQ RSTQ CLK
+                                      [tap_driver] <-- [retime] <-- TAPQ[2:0] SELQ RDQ RSTQ <--+
 ```
+
+The sequencer (rtl/sequencer.sv) generates the tap words and integrator phases of both channels from CLK, and retime passes them to the tap drivers on the two clock edges, so the I/Q timing is set by the clock and not by the routed logic.
 
 ## Results
 
@@ -71,7 +73,8 @@ The project needs these tools, which the `chip` machines carry:
 | SKY130 PDK (sky130A) under $PDK_ROOT | Device models and the sky130_fd_sc_hd cells at transistor level |
 | Python 3 with numpy and pytest | Measurement scripts and their tests |
 | Magic 8.3 | Draws the Gm/splitter core from layout/gm_splitter.tcl (`make layout`) |
-| Icarus Verilog 13 (iverilog, vvp) | Simulates rtl/sequencer.sv in the sequencer's benches and for the bench stimulus |
+| Icarus Verilog 13 (iverilog, vvp) | Simulates rtl/sequencer.sv in the sequencer's benches, in the circuit through ngspice's d_cosim (ivlng.so), and for the bench stimulus |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys, OpenROAD and OpenSTA | Routes the sequencer on sky130hd and times it (scripts/flow.sh) |
 | KLayout's Python module ($PYTHON_EXE) | The layout plot in doc/ (`make layout-png`), outside CI |
 
 The Python packages are installed from requirements.txt, in a virtual environment as .ci/run does:
@@ -97,14 +100,21 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
 | INP, INN | in | IF input from a 100 ohm differential source, DC coupled. The IP sets the input common mode, so the source must float |
 | OUTIP, OUTIN, OUTQP, OUTQN | out | Held samples on Ch, each pin loaded by up to 1 pF |
 | IBIAS | in | 20 uA sunk into a diode-connected NMOS |
-| CLK | in | 100 MHz, 100 ps edges, 50 +/- 1% duty cycle |
-| TAPI[2:0], SELI, RDI, RSTI | in | I controls, change on the falling CLK edge and take effect on the next rising edge (Control sequence) |
-| TAPQ[2:0], SELQ, RDQ, RSTQ | in | Q controls, the same sequence half a clock later: they change on the rising edge and take effect on the falling edge |
-| VDD, VDDD, VSS | supply | 1.62 to 1.98 V. VDDD feeds retime and tap_driver only |
+| CLK | in | 100 MHz, 100 ps edges, 50 +/- 1% duty cycle. Clocks the sequencer, retime and the CMFB phases |
+| RST_N | in | Active-low reset, asynchronous. The reset window follows its release (Control sequence) |
+| TM[1:0] | in | Test mode, read at each window boundary: 00 normal, 01 every tap +7/8, 10 walk, 11 as 00 |
+| VDD, VDDD, VSS | supply | 1.62 to 1.98 V. VDDD feeds retime and tap_driver only, and the sequencer's cells |
+
+The sequencer drives the analog macro's control inputs, which a user can also drive directly with the same sequence and launch edges:
+
+| Port of the analog macro | Direction | Description |
+| --- | --- | --- |
+| TAPI[2:0], SELI, RDI, RSTI | in | I controls, launched on the falling CLK edge and taken by retime on the next rising edge |
+| TAPQ[2:0], SELQ, RDQ, RSTQ | in | Q controls, the same sequence half a clock later, launched on the rising edge and taken on the falling edge |
 
 ## Control sequence
 
-The controls are plain logic levels on VDDD. Until the sequencer is built, the user drives them. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. retime passes every I control on the rising CLK edge and every Q control on the falling edge, so the Q gates follow the I gates by the clock's high time, 5 ns, which is the 90 degrees between I and Q at 50 MHz. Each control must therefore change half a clock ahead of the edge that passes it: the I controls on the falling edge and the Q controls on the rising edge, with edges of 100 ps or less. 20 ps of skew between the I and Q gates costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows, and the driver bench reads -8.5 to +6.3 ps at the locked corners (Recorded runs, Tap driver behind retime). tap_driver decodes retime's outputs without a clock, and CLK clocks only retime and the CMFB phases.
+The controls are plain logic levels on VDDD. The sequencer generates them, and a user who drives the analog macro directly follows the same sequence. A window is 16 clocks (160 ns), and clock k of a window starts at the rising CLK edge k. retime passes every I control on the rising CLK edge and every Q control on the falling edge, so the Q gates follow the I gates by the clock's high time, 5 ns, which is the 90 degrees between I and Q at 50 MHz. Each control must therefore change half a clock ahead of the edge that passes it: the I controls on the falling edge and the Q controls on the rising edge, with edges of 100 ps or less. 20 ps of skew between the I and Q gates costs 0.006 rad of the 0.063 rad that 30 dB of image rejection allows, and the driver bench reads -8.5 to +6.3 ps at the locked corners (Recorded runs, Tap driver behind retime). tap_driver decodes retime's outputs without a clock, and CLK clocks only retime and the CMFB phases.
 
 | Clock k of the window | 0 to 7 | 8 to 14 | 15 |
 | --- | --- | --- | --- |
@@ -131,7 +141,7 @@ SEL = 1 steers the channel's current into integrator A for the window, while int
 
 The sample integrated in window W is held on the pins during the readout of window W + 1. It is valid from 40 ns after RD rises until RD falls, 80 ns after it rose, and the benches read it 75 ns after RD rises (I) and 5 ns later (Q).
 
-RD and RST asserted together for more than about 3 ns reset both integrators. Every run starts with such a window (RD = RST = 1, SEL = 0), and the first sample counted is the one integrated in the window after it. Shorter overlaps, such as the skew between RD falling and RST rising at clock 8, are filtered out, so the order of those two edges does not matter.
+RD and RST asserted together for more than about 3 ns reset both integrators. Every run starts with such a window (RD = RST = 1, SEL = 0), and the first sample counted is the one integrated in the window after it. The sequencer holds the reset window while RST_N is low and for 16 clocks after it: the first counted window starts at the 16th rising edge after the first falling edge that sees RST_N high (160 ns in the benches, where RST_N rises 1 ns after the start). TM is read 5 ns before each window boundary, and in walk mode window n (from 0, the first counted window) holds code n mod 8 on every tap. Shorter overlaps, such as the skew between RD falling and RST rising at clock 8, are filtered out, so the order of those two edges does not matter.
 
 After power-up, keep RD and RST asserted for at least 600 ns after the supply has reached its final value, then run the reset window before the first sample is counted. From discharged capacitors the switched-capacitor CMFB brings the output common mode to Vcm in at most 400 ns at the locked corners (startup row of the results table) and in 500.5 ns at the worst crossed corner (doc/crossed_corners.rst, commit ce12a60, before the switches were split one per unit).
 
@@ -155,11 +165,18 @@ The design notes (doc/design_notes.rst) keep every design failure met so far wit
 
 ## Benches
 
-Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngspice decks at the corners and seeds that the locked rows name. Whole-circuit decks include benches/harness.inc (supplies and the CMFB operating-point helpers around benches/harness_circuit.inc, which holds 20 uA IBIAS, the floating 100 ohm source, the IP and 1 pF on each output pin) and a stimulus file from scripts/stimulus.py, which drives every control from a PWL source through 50 ohm with 100 ps edges. The script takes the level of each control at each clock from rtl/sequencer.sv simulated in Icarus (normal mode TM = 00, walk 10, plus 01), so the tap table is written once, in the RTL, and `make stimulus` rewrites the files. With no retime in these benches, the I controls change on the rising edge and the Q controls on the falling edge, half a clock after the sequencer's own launch edges. Every run starts with the reset window, and a sample is read 75 ns into the readout of the window after it was integrated.
+Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngspice decks at the corners and seeds that the locked rows name. Whole-circuit decks include benches/harness.inc (supplies and the CMFB operating-point helpers around benches/harness_circuit.inc, which holds 20 uA IBIAS, the floating 100 ohm source, gemtap and 1 pF on each output pin). The controls reach the circuit in one of three ways:
+
+- The tone and modes benches include benches/sequencer.inc: rtl/sequencer.sv runs in Icarus through ngspice's d_cosim, with one input and one output vector, and its controls enter retime through bridges with 100 ps edges. CLK comes from a 100 ps-edged source through 50 ohm.
+- The image and walk benches drive retime from PWL sources through 50 ohm with 100 ps edges, each edge where the sequencer launches it. d_cosim doubles the time points of a whole-circuit run (design notes, Sequencer in the circuit), and these two benches make 24 of the runs.
+- The alias and settle benches (benches/harness_direct.inc) drive tap_driver directly from such sources without retime, each edge where retime would pass it, because their figures do not rest on the I/Q timing.
+
+scripts/stimulus.py writes the sources. It takes the level of each control at each clock from rtl/sequencer.sv simulated in Icarus (normal mode TM = 00, walk 10, plus 01), so the tap table is written once, in the RTL, and `make stimulus` rewrites the files. Every run starts with the reset window, and a sample is read 75 ns into the readout of the window after it was integrated.
 
 | Bench | Deck | Circuit and stimulus | Figures |
 | --- | --- | --- | --- |
-| tone | benches/tone.sp | Whole circuit, 100 mV 50 MHz tone, reset window plus five. scripts/tone_sideband.py fails the run unless the pair's angle shows Q lagging I | gain_db, pair_spread_pct over four samples, power_mw, pair_angle_deg |
+| tone | benches/tone.sp | Whole circuit with the sequencer, 100 mV 50 MHz tone, reset window plus five. scripts/tone_sideband.py fails the run unless the pair's angle shows Q lagging I | gain_db, pair_spread_pct over four samples, power_mw, pair_angle_deg |
+| modes | benches/modes.sp | Whole circuit with the sequencer under 30 mV DC: walk (TM = 10) for windows 1 to 8, every tap +7/8 (01) for window 9 and normal mode (11) for window 10, TM changed in mid-window | walk_least_step_pct (smallest step between successive codes against the mean step), plus_error_pct (+7/8 against the walk's code 7), normal_dc_pct, both in % of full scale |
 | image | benches/image.sp | Whole circuit, 50.78125 MHz tone, eight samples fitted by scripts/image_fit.py with an offset for each integrator and the 5 ns offset removed. The fit fails unless Q lags I | irr_db |
 | alias | benches/alias.sp | Whole circuit, 50 MHz and 65.625 MHz at two phases 90 degrees apart, one window on each integrator for each setting, in one transient with a discarded window at each tone change, worst channel and integrator | rejection_db |
 | walk | benches/walk.sp | Whole circuit in walk mode, +30 mV DC for eight windows and -30 mV for eight more after a discarded window, in one transient, levels by scripts/walk_levels.py | tap_error_pct and the eight levels of each channel |
@@ -168,6 +185,7 @@ Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngsp
 | loops | benches/loops.sp, run by scripts/loops_probed.py | Middlebrook probes on the four regulated loops of both channels, with the switch gates held at the tap driver's static levels by DC sources, and on the OTA's differential and CMFB loops in readout, integration and reset. The script cuts each probe into a copy of the extracted core between the regulator and load drains and the units' gates | gm_pm_deg, ota_pm_deg, cmfb_pm_deg (worst) |
 | split | benches/split.sp | The extracted core alone (signoff/gemtap_core.toml) with steer as its load, held at the integrator's input level, +30 mV and -30 mV DC, an operating point at each code, levels by scripts/split_levels.py | tap_error_pct and the eight levels |
 | startup | benches/startup.sp | Integrator with bias and driver, 1 us supply ramp from discharged capacitors | settle_ns, the last time the output common mode is more than 10 mV from its final value or more than 20 mV from Vcm |
+| flow | scripts/flow.sh | The stock OpenROAD flow (sky130hd) on rtl/sequencer.sv with flow/config.mk and flow/constraint.sdc, then OpenSTA on the routed netlist and its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, and its power at tt_025C_1v80 with the logic bench's activity | setup_slack_ns, hold_slack_ns, violations, power_mw |
 | sequencer | tb/sequencer_tb.sv and tb/sequencer_reset.sv, run by scripts/logic_bench.sh | rtl/sequencer.sv in Icarus. The logic bench checks every output at every clock against a reference built from the tap definition, in every TM, across mode changes and resets in mid-run, and Q against the I word of the same clock. The reset test starts from unknown registers, with TM known and unknown before reset. With `+vcd=PATH` the logic bench dumps sequencer_tb.dut over six windows of TM = 00, for power estimation | failures, unknown_outputs |
 
 The switched-capacitor CMFB has no DC path, so the harness gives each CMFB control node its operating point through a 1 Gohm servo, which carries picoamperes in the transient. Power-up from discharged capacitors is the startup bench's job, and benches/tone_powerup.sp runs the tone from a supply ramp with no servo.
@@ -176,6 +194,7 @@ Five planted faults, each a patch in tests/faults/ that signoff applies to a cop
 
 | Fault | Row that reruns | Figure under the fault | Caught |
 | --- | --- | --- | --- |
+| Q controls decoded from the next slot in rtl/sequencer.sv, a whole clock early | sequencer_bench | FAULTS_LOGIC | yes |
 | Input resistor drawn twice too long | noise_figure, tt | 23.13 dB against 20 | yes |
 | Integrator OTA's compensation capacitor left out | integrator_stability, four corners | 34.1 to 40.1 degrees against 60 | yes |
 | A unit of the core's second row typed as a 2-unit part in the layout script's placement table | LVS of the core | D1N left with no unit | yes |
