@@ -89,9 +89,10 @@ Review of the plan
      - Q lags I by the clock's high time, so 1 % of duty error costs
        0.031 rad of phase.
      - medium
-     - The clock's 50 +/- 1 % duty cycle is stated in the port table. The
-       retiming of the I and Q gates from the two clock edges comes with the
-       sequencer and is an open item.
+     - The clock's 50 +/- 1 % duty cycle is stated in the port table.
+       retime passes the I controls on the rising edge and the Q controls on
+       the falling edge, so the Q gates follow the I gates by the clock's high
+       time. `make image-duty49` was not rerun with retime.
      - `make image-duty49` (recorded runs): 35.4 and 34.5 dB at seeds 1 and 2, against 56.3 and 48.6 dB with a 50 % clock, on the first circuit's front end. The 100 ps cost 1.8 degrees of phase, as predicted.
    * - 8
      - A source whose common mode differs from the Gm source nodes drives a
@@ -309,9 +310,10 @@ signoff/pending that holds it.
      - high
      - alias in one transient (about 10 % less CPU), walk in one transient
        with a discarded window at the DC step (about 3 % fewer iterations).
-       A 6-sample image fit was tried and not used (row 33). Retime, the
-       model and the flow are not built yet (iq_retiming, model, sequencer
-       in signoff/pending).
+       A 6-sample image fit was tried and not used (row 33). retime and
+       d_cosim cost more than planned (+47 to +62 % and about +130 % a run,
+       design notes), so the sequencer runs in the tone and modes benches
+       only. The model is not built yet (model in signoff/pending).
      - CI runs of 6133868 and 9091817: 74.1 and 88.6 CPU-minutes, 10 and 13
        minutes on 8 cores, with the same circuit and figures (README run
        times, and the run-time notes). The benches that did not change ran 1.9 to 2.6 times
@@ -327,8 +329,10 @@ signoff/pending that holds it.
        5 ns offset is removed). scripts/tone_sideband.py fails the tone run
        unless the pair's angle is within 30 degrees of the angle that the
        bench's own timing gives (-30 degrees). noise_weight.py fails when two
-       codes' gains agree within 1 % at every in-band frequency. Retime is
-       not built yet (iq_retiming).
+       codes' gains agree within 1 % at every in-band frequency. retime is
+       its own leaf, in gemtap ahead of iq_pair, and the noise and loops
+       benches simulate channels without it. Sources that drive retime change
+       on the launching edge, half a clock from the capturing edge.
      - tests/test_image_fit.py, tests/test_tone_sideband.py and
        tests/test_noise_weight.py, each with a reversed or repeated case.
        tone at every corner: -30.7 to -23.6 degrees against the
@@ -344,8 +348,10 @@ signoff/pending that holds it.
      - In d_cosim the sequencer draws no supply current, so the power row
        cannot see it.
      - low
-     - Not built yet (flow_setup and the sequencer items in signoff/pending).
-     - flow bench, when built.
+     - scripts/flow.sh prints the routed sequencer's power at tt and 1.8 V
+       with the logic bench's activity: 0.265 mW. With the tone's power at
+       tt the IP draws POWER_SUM mW against 9 mW (README, Results).
+     - flow bench.
    * - 26
      - On a fresh clone `make tone` found no layout, because only `make
        split` and `make check` built it.
@@ -376,15 +382,21 @@ signoff/pending that holds it.
      - The cure keeps the total switch width near today's (42 um of gate a
        path against 36 um) and the gate cells follow their loads. The driver
        bench reads 26.8, 29.9, 44.2 and 2.6 ps at tt, ss_cold, ss_hot and
-       ff_cold, against 10.8, 22.9, 18.6 and 1.5 ps before. Retime is not
-       built yet (iq_retiming).
-     - `make driver` at the four locked corners (recorded runs).
+       ff_cold, against 10.8, 22.9, 18.6 and 1.5 ps before. Every retime
+       output is loaded as one inv_4 input, so SEL and the tap bits leave
+       together, and with retime the I part gates read 25.2, 28.2, 43.6 and
+       1.2 ps (the Q gates 25.3, 25.3, 43.7 and 1.2 ps).
+     - `make driver` at the four locked corners, before and after retime
+       (recorded runs).
    * - 30
      - RD and RST cannot bypass retime, and one extra inverter on the Q side
        is 30 to 90 ps.
      - medium
-     - Not built yet (iq_retiming).
-     - driver bench and image rows, when built.
+     - All six bits of each channel pass retime, whose flip-flops take one
+       complementary clock pair with two stages on each side. The Q gates
+       follow the I gates by 5 ns within -3.9, +5.6, -8.5 and +6.3 ps at tt,
+       ss_cold, ss_hot and ff_cold. The image rows run with retime.
+     - driver bench at four corners (recorded runs); image rows.
    * - 31
      - The ports table let the I controls change on the rising edge that
        retime will use, and a logic fault that launches Q on the rising edge
@@ -400,8 +412,12 @@ signoff/pending that holds it.
      - The cost plan did not close on its own numbers.
      - high
      - The savings tried are measured side by side and recorded, with those
-       not used (row 22, and run times, Third round).
-     - README run times from the CI run.
+       not used (row 22, and run times). retime runs in the tone, image, walk
+       and modes benches, and alias and settle keep sources written from the
+       RTL. The sequencer itself runs only in the tone and modes benches,
+       because d_cosim doubles a run's time points.
+     - README run times from the CI run of CI_COMMIT: CI_MINUTES
+       CPU-minutes.
    * - 33
      - With fewer than 8 samples the A/B offset and gain differences leak
        into the fitted imbalance, and one seed bounds nothing.
