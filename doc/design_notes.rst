@@ -663,29 +663,41 @@ benches/sequencer.inc runs rtl/sequencer.sv in Icarus through d_cosim, with
 one input vector (CLK, RST_N, TM) and one output vector (the twelve
 controls). The inputs are read at mid-supply by an adc_bridge and the
 controls leave through dac_bridges with 100 ps edges into retime. The tone
-bench, at every corner, and the modes bench run it. At tt the tone reads
-9.843 dB and a pair spread of 0.075 %, against 9.838 dB and 0.087 % with
-sources and no retime (signoff sim at tt, commit f9ab817, against the CI run
-of 9091817), and the modes bench reads each walk step within 0.3 % of the
-mean step, +7/8 within 0.01 % of the walk's code 7 and normal mode under DC
-at 0.47 % of full scale.
+bench, at every corner, and the modes bench run it.
 
 Time points of d_cosim
-   Any event-driven element clocked at the CLK edges doubles the time points
-   of a whole-circuit run. Copies of the tone deck on iq_pair were run to
-   300 ns at tt, each against the same deck with sources (1972 time points,
-   315 of them rejected): an adc_bridge on CLK feeding one digital buffer
-   took 4279 (1034 rejected), the bridge with the sequencer 4567, and the
-   sequencer and dac_bridges on dummy loads 4769. A d_source clock read from
-   a file in place of the adc_bridge took 4837, and bridge and d_cosim
-   delays of 300 ps in place of 1 ps took 5344 and 5710. A clock generated
-   inside the Verilog stopped the Icarus shim with time reversal errors, as
-   ngspice rejected steps behind Icarus's time. So the sequencer runs only
-   in the tone and modes benches, and the image and walk benches, which make
-   24 of the runs, drive retime from sources written from the RTL, each edge
-   where the sequencer launches it. Their figures rest on retime and on the
-   words the RTL gives, not on the sequencer's routed delays, which retime
-   removes.
+   ngspice cuts the transient tolerance trtol from 7 to 1 as soon as a deck
+   holds an XSPICE device, and says so in the log. Copies of the tone deck
+   on iq_pair were run to 300 ns at tt, each against the same deck with
+   sources (1972 time points, 315 of them rejected): an adc_bridge on CLK
+   feeding one digital buffer took 4279 (1034 rejected), the bridge with the
+   sequencer 4567, and the sequencer and dac_bridges on dummy loads 4769. A
+   d_source clock read from a file in place of the adc_bridge took 4837, and
+   bridge and d_cosim delays of 300 ps in place of 1 ps took 5344 and 5710.
+   A clock generated inside the Verilog stopped the Icarus shim with time
+   reversal errors, as ngspice rejected steps behind Icarus's time. The
+   bridges carry logic levels into retime, so benches/sequencer.inc sets
+   xtrtol = 7, the tolerance that every other bench runs with. At tt the
+   tone then reads 9.8387 dB against 9.8433 dB with trtol at 1, and the
+   same tone driven from sources read 9.8306 dB. Side by side, the tone
+   with the sequencer took 125 s and the same deck with sources at the
+   sequencer's launch edges 85 s, so the sequencer still costs about half a
+   run more. It runs in the tone and modes benches, and the image and walk
+   benches, which make 24 of the runs, drive retime from sources written
+   from the RTL, each edge where the sequencer launches it. Their figures
+   rest on retime and on the words the RTL gives, not on the sequencer's
+   routed delays, which retime removes.
+
+Tone at ss_hot never started
+   In the first CI run with the sequencer (commit df4f1d6) the tone at
+   ss_hot was still in ngspice after the 30 minutes that signoff allows.
+   Its operating point failed gmin and source stepping, because the
+   clocked-inverter flops of retime leave their held nodes with no DC path,
+   and the transient that ngspice then runs to find one crawled with trtol
+   at 1. With xtrtol = 7 the same deck finds its operating point and
+   finishes in about 2 minutes (7.549 dB). Every deck with retime still
+   needs gmin or source stepping, or that transient, for its operating
+   point, and the reset window defines the flops within 10 ns of the start.
 
 Sequencer flow
 --------------
