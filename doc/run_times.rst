@@ -88,3 +88,35 @@ walk) would put this circuit near 185 minutes, over the 180 bar. The room
 that the sequencer and the model need is therefore not there on such a host,
 and the two tap drivers, which hold 844 of the transistors and about half of
 a whole-circuit run's CPU, are where it would have to come from.
+
+Fourth round
+------------
+
+The sequencer brings retime into the tone, image, walk and modes benches,
+the sequencer itself through d_cosim into the tone and modes benches, and
+the logic bench and the flow as two short commands. Each cost below was
+measured side by side on one machine.
+
+- retime, 176 transistors (13 % of the circuit): the tone at tt with the
+  sequencer took 310 s against 210 s on iq_pair (+47 %), with 18560 time
+  points against 15197 and 82780 iterations against 60161. Its flops and
+  clock pair switch a few hundred picoseconds after each CLK edge. A walk
+  deck cut to 400 ns took 2433 time points with the dummy loads as
+  inverters, 2438 with them as MOS capacitors and 2467 with none, so the
+  loads cost nothing and stay as drawn.
+- d_cosim with ngspice's trtol of 1 for XSPICE devices: 2.3 to 2.6 times
+  the time points of the same deck with sources (design notes, Sequencer in
+  the circuit), whatever the bridge delays or the clock's origin. With
+  xtrtol = 7 the tone at tt took 125 s against 85 s for the same deck with
+  sources at the sequencer's launch edges (+47 %). So the sequencer runs in
+  the tone (4 runs) and modes (1 run) benches, and image and walk (24 runs)
+  drive retime from sources written from the RTL.
+- The flow: 48 s of wall time and 61 CPU-seconds (scripts/flow.sh, two
+  cores). The logic bench and reset test: under a second.
+- The modes bench: one run of 1.85 us with the sequencer.
+
+The first CI run with the sequencer (commit df4f1d6, trtol at 1) summed to
+134.6 minutes over 93 runs without the tone at ss_hot, which signoff
+stopped at 30 minutes (design notes, Tone at ss_hot never started). Image
+took 61.0 minutes against 36.8 in the CI run of 9091817 and walk 30.9
+against 24.5.
