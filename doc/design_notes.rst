@@ -690,14 +690,27 @@ Time points of d_cosim
 
 Tone at ss_hot never started
    In the first CI run with the sequencer (commit df4f1d6) the tone at
-   ss_hot was still in ngspice after the 30 minutes that signoff allows.
-   Its operating point failed gmin and source stepping, because the
-   clocked-inverter flops of retime leave their held nodes with no DC path,
-   and the transient that ngspice then runs to find one crawled with trtol
-   at 1. With xtrtol = 7 the same deck finds its operating point and
-   finishes in about 2 minutes (7.549 dB). Every deck with retime still
-   needs gmin or source stepping, or that transient, for its operating
-   point, and the reset window defines the flops within 10 ns of the start.
+   ss_hot was still in ngspice after the 30 minutes that signoff allows,
+   and again in the next (commit 08e50b0, with xtrtol = 7), although the
+   same deck had finished in about 2 minutes when run alone. Its operating
+   point fails gmin and source stepping, and so does the same deck with
+   sources in place of the sequencer, while retime alone solves at once. So
+   ngspice falls back to its transient search for an operating point, which
+   with d_cosim in the deck finished in some runs and stalled in others.
+   Tried on the operating point at ss_hot: more gmin and source steps, a
+   nodeset on the held nodes, and CLK starting low so that no bridge input
+   crosses during source stepping, all without success, and gmin of 1e-11 S,
+   which solved it alone but not in the tone deck at tt. rshunt of 1 Gohm
+   solved it, but it loads the CMFB control nodes as the operating-point
+   servo does, and the pair spread at ss_hot went to 3.3 % as the circuit
+   settled over the samples. The tone and modes benches now start from
+   discharged capacitors with no operating point (uic), and hold RST_N low
+   for the 600 ns power-up wait, so the reset window starts at 600 ns. At
+   tt the tone then reads 9.8376 dB and a pair spread of 0.054 %, against
+   9.8387 dB and 0.057 % from an operating point, and at ss_hot 7.557 dB and
+   0.15 %. The image and walk benches, with sources in place of the
+   sequencer, keep their operating point, which ngspice's transient search
+   finds.
 
 Sequencer flow
 --------------

@@ -175,8 +175,8 @@ scripts/stimulus.py writes the sources. It takes the level of each control at ea
 
 | Bench | Deck | Circuit and stimulus | Figures |
 | --- | --- | --- | --- |
-| tone | benches/tone.sp | Whole circuit with the sequencer, 100 mV 50 MHz tone, reset window plus five. scripts/tone_sideband.py fails the run unless the pair's angle shows Q lagging I | gain_db, pair_spread_pct over four samples, power_mw, pair_angle_deg |
-| modes | benches/modes.sp | Whole circuit with the sequencer under 30 mV DC: walk (TM = 10) for windows 1 to 8, every tap +7/8 (01) for window 9 and normal mode (11) for window 10, TM changed in mid-window | walk_least_step_pct (smallest step between successive codes against the mean step), plus_error_pct (+7/8 against the walk's code 7), normal_dc_pct, both in % of full scale |
+| tone | benches/tone.sp | Whole circuit with the sequencer, 100 mV 50 MHz tone, from discharged capacitors with no operating point, RST_N low for the 600 ns power-up wait, then the reset window and five more. scripts/tone_sideband.py fails the run unless the pair's angle shows Q lagging I | gain_db, pair_spread_pct over four samples, power_mw, pair_angle_deg |
+| modes | benches/modes.sp | Whole circuit with the sequencer under 30 mV DC, started as the tone is: walk (TM = 10) for windows 1 to 8, every tap +7/8 (01) for window 9 and normal mode (11) for window 10, TM changed in mid-window | walk_least_step_pct (smallest step between successive codes against the mean step), plus_error_pct (+7/8 against the walk's code 7), normal_dc_pct, both in % of full scale |
 | image | benches/image.sp | Whole circuit, 50.78125 MHz tone, eight samples fitted by scripts/image_fit.py with an offset for each integrator and the 5 ns offset removed. The fit fails unless Q lags I | irr_db |
 | alias | benches/alias.sp | Whole circuit, 50 MHz and 65.625 MHz at two phases 90 degrees apart, one window on each integrator for each setting, in one transient with a discarded window at each tone change, worst channel and integrator | rejection_db |
 | walk | benches/walk.sp | Whole circuit in walk mode, +30 mV DC for eight windows and -30 mV for eight more after a discarded window, in one transient, levels by scripts/walk_levels.py | tap_error_pct and the eight levels of each channel |
