@@ -7,8 +7,8 @@ landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Unless another run is named, figures come from the CI run of
 commit 2b23770, which the CI run of 065d21d repeated exactly. The README's
-table now holds the CI run of 9091817, whose figures equal those of the CI
-run of 6133868 that rows 21 to 33 name.
+table now holds the CI run of f1bb0fc, with retime and the sequencer in the
+circuit. Rows 21 to 23 and 33 name the CI run of 6133868, before them.
 Every whole-circuit run there
 simulates the Gm/splitter core as extracted from its layout and the other
 blocks as schematics.
@@ -350,7 +350,8 @@ signoff/pending that holds it.
      - low
      - scripts/flow.sh prints the routed sequencer's power at tt and 1.8 V
        with the logic bench's activity: 0.265 mW. With the tone's power at
-       tt the IP draws POWER_SUM mW against 9 mW (README, Results).
+       tt (8.42 mW, CI run of f1bb0fc) the IP draws about 8.69 mW against 9 mW
+       (README, Results).
      - flow bench.
    * - 26
      - On a fresh clone `make tone` found no layout, because only `make
@@ -416,8 +417,8 @@ signoff/pending that holds it.
        and modes benches, and alias and settle keep sources written from the
        RTL. The sequencer itself runs only in the tone and modes benches,
        because d_cosim doubles a run's time points.
-     - README run times from the CI run of CI_COMMIT: CI_MINUTES
-       CPU-minutes.
+     - README run times from the CI run of f1bb0fc: 91.6 CPU-minutes, 14
+       minutes on 8 cores.
    * - 33
      - With fewer than 8 samples the A/B offset and gain differences leak
        into the fitted imbalance, and one seed bounds nothing.

@@ -120,3 +120,15 @@ The first CI run with the sequencer (commit df4f1d6, trtol at 1) summed to
 stopped at 30 minutes (design notes, Tone at ss_hot never started). Image
 took 61.0 minutes against 36.8 in the CI run of 9091817 and walk 30.9
 against 24.5.
+
+The next (commit 08e50b0, xtrtol = 7) summed to 96.9 minutes without the
+same tone, which stalled again. The tone and modes benches then start from
+discharged capacitors with no operating point and hold RST_N low for 600
+ns, which adds 600 ns to their transients (1490 ns for the tone, 2445 ns
+for modes). The CI run of f1bb0fc sums to 91.6 minutes over 93 runs and
+took 14 minutes on 8 cores, with image at 39.3, walk 20.9, tone 12.1 and
+modes 2.2 minutes. That is 3 minutes more than the CI run of 9091817 (88.6
+minutes) for retime, the sequencer, the modes bench and the flow, but the
+two runs were on hosts about 40 minutes and several changes apart, and the
+side-by-side figures above put retime and d_cosim at +47 % on each run
+that carries them.
