@@ -212,7 +212,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 ## Recorded runs
 
-Runs that are too long or too special for CI have make targets, were run once, and are recorded with their figures in doc/recorded_runs.rst: the tone from a supply ramp (`make tone-powerup`), the tone with the source common mode 5 mV from the Gm source node (`make tone-cm`), the image bench with a 49/51 clock (`make image-duty49`), the tap_driver bench (`make driver`, and `make driver-drawn` with the kit cells extracted from their layout), and the time-step and solver comparisons. `make crossed` runs the tone, settle, loops, startup and driver benches at the crossings of process, supply, temperature and passives in recorded/crossed.toml and writes doc/crossed_corners.rst.
+Runs that are too long or too special for CI have make targets, were run once, and are recorded with their figures in doc/recorded_runs.rst: the tone from a supply ramp (`make tone-powerup`), the tone with the source common mode 5 mV from the Gm source node (`make tone-cm`), the image bench with a 49/51 clock (`make image-duty49`), the tap_driver bench (`make driver`, and `make driver-drawn` with the kit cells extracted from their layout), and the time-step and solver comparisons. `make crossed` runs the tone, settle, loops, startup and driver benches at the crossings of process, supply, temperature and passives in recorded/crossed.toml and writes doc/crossed_corners.rst. Since retime and the sequencer came in, only `make driver` has been rerun (at the four locked corners). The tone from a supply ramp, the tone with an offset common mode, the image with a 49/51 clock, `make driver-drawn` and the crossings were not, and their decks changed with it: the 49/51 image drives retime from sources, the offset-common-mode tone runs the sequencer, and the supply-ramp tone drives tap_driver without retime.
 
 ## Run times
 
