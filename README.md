@@ -165,6 +165,7 @@ Each leaf block is one hand-written SPICE subcircuit with the reason for each si
 | bias | spice/bias.spice | Mirrors from IBIAS, the matched degenerated PMOS returns, Vcm from a matched poly divider |
 | channel | spice/channel.spice | One channel, with estimated wire loads on the long nets between blocks |
 | gemtap | spice/gemtap.spice | retime ahead of iq_pair, which holds the bias and the I and Q channels |
+| sequencer | rtl/sequencer.sv, flow/config.mk, flow/constraint.sdc | Synthesisable SystemVerilog: a 16-clock window counter, the Hann table, the walk step, TM read at each window boundary and a two-flop reset synchroniser. 24 flip-flops and 119 cells when routed on sky130hd |
 
 The design notes (doc/design_notes.rst) keep every design failure met so far with its cause and fix, and the design review (doc/design_review.rst) keeps each fault found in the plan with the bench that covers it.
 
