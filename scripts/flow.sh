@@ -45,11 +45,10 @@ run() {
     sta -no_init -no_splash -exit flow/timing.tcl > "$out/timing.log" 2>&1 || { cat "$out/timing.log"; fail "timing stopped"; }
 
     # ACTIVITY
-    # The logic bench dumps the sequencer in normal mode for its VCD.
+    # The logic bench dumps the sequencer in normal mode for its VCD. Its log
+    # stays out of this script's output, whose figures are the flow's.
     rm -f "$out/sequencer.vcd"
-    iverilog -g2012 -o "$out/sequencer_tb.vvp" rtl/sequencer.sv tb/sequencer_tb.sv > "$out/bench.log" 2>&1 \
-        || { cat "$out/bench.log"; fail "the logic bench did not compile"; }
-    vvp -n "$out/sequencer_tb.vvp" +vcd="$out/sequencer.vcd" >> "$out/bench.log" 2>&1 \
+    sh scripts/logic_bench.sh sequencer_tb +vcd="$out/sequencer.vcd" > "$out/bench.log" 2>&1 \
         || { tail -n 30 "$out/bench.log"; fail "the logic bench stopped"; }
     [ -s "$out/sequencer.vcd" ] || fail "the logic bench wrote no VCD"
     python3 scripts/vcd_activity.py "$out/sequencer.vcd" sequencer_tb.dut "$out/activity.txt"
