@@ -6,7 +6,7 @@ gemtap image with a 49/51 clock: the falling edge and the Q controls 100 ps earl
 * CONTROLS
 * Sources written from the RTL, with each edge where the sequencer launches
 * it, drive retime. The sequencer is left out of this bench because d_cosim
-* doubles the time points of a run.
+* adds about half to a run.
 
 * TONE
 Vsrc srcp srcn SIN(0 0.1 50.78125e6 0 0 30)

@@ -6,7 +6,7 @@ gemtap walk: every tap level under +30 mV and then -30 mV DC in one transient, r
 * CONTROLS
 * Sources written from the RTL, with each edge where the sequencer launches
 * it, drive retime. The sequencer is left out of this bench because d_cosim
-* doubles the time points of a run.
+* adds about half to a run.
 
 * DC INPUT
 * The input steps to -30 mV 100 ns into window 9, which is discarded. The step

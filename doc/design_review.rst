@@ -416,7 +416,7 @@ signoff/pending that holds it.
        not used (row 22, and run times). retime runs in the tone, image, walk
        and modes benches, and alias and settle keep sources written from the
        RTL. The sequencer itself runs only in the tone and modes benches,
-       because d_cosim doubles a run's time points.
+       because d_cosim adds about half to a run.
      - README run times from the CI run of f1bb0fc: 91.6 CPU-minutes, 14
        minutes on 8 cores.
    * - 33

@@ -174,7 +174,7 @@ The design notes (doc/design_notes.rst) keep every design failure met so far wit
 Every figure comes from `signoff run signoff/gemtap.toml`, which runs these ngspice decks at the corners and seeds that the locked rows name. Whole-circuit decks include benches/harness.inc (supplies and the CMFB operating-point helpers around benches/harness_circuit.inc, which holds 20 uA IBIAS, the floating 100 ohm source, gemtap and 1 pF on each output pin). The controls reach the circuit in one of three ways:
 
 - The tone and modes benches include benches/sequencer.inc: rtl/sequencer.sv runs in Icarus through ngspice's d_cosim, with one input and one output vector, and its controls enter retime through bridges with 100 ps edges. CLK comes from a 100 ps-edged source through 50 ohm.
-- The image and walk benches drive retime from PWL sources through 50 ohm with 100 ps edges, each edge where the sequencer launches it. d_cosim doubles the time points of a whole-circuit run (design notes, Sequencer in the circuit), and these two benches make 24 of the runs.
+- The image and walk benches drive retime from PWL sources through 50 ohm with 100 ps edges, each edge where the sequencer launches it. d_cosim adds about half to a whole-circuit run (design notes, Sequencer in the circuit), and these two benches make 24 of the runs.
 - The alias and settle benches (benches/harness_direct.inc) drive tap_driver directly from such sources without retime, each edge where retime would pass it, because their figures do not rest on the I/Q timing.
 
 scripts/stimulus.py writes the sources. It takes the level of each control at each clock from rtl/sequencer.sv simulated in Icarus (normal mode TM = 00, walk 10, plus 01), so the tap table is written once, in the RTL, and `make stimulus` rewrites the files. Every run starts with the reset window, and a sample is read 75 ns into the readout of the window after it was integrated.
