@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := tone image alias walk modes settle noise loops startup
+BENCHES := tone image alias walk modes settle noise loops startup model
 RECORDED := recorded/cases.toml
 CROSSED := recorded/crossed.toml
 CROSSED_BENCHES ?= tone settle loops startup driver
@@ -15,7 +15,7 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic model-records model-image $(BENCHES)
 
 all: tone
 
@@ -83,6 +83,17 @@ driver-drawn: driver
 		$(RECORDED_OUT)/driver_drawn_$(CORNER)
 	grep -E "^(overlap_ps|return_overlap_ps|dip_mv|glitch_lead_mv|glitch_lag_mv|idle_gap_lead_ps|idle_gap_lag_ps) " \
 		$(RECORDED_OUT)/driver_drawn_$(CORNER)/run.log
+
+# MODEL RECORDS
+# The model's response, alias and image sweeps at the four locked corners, and
+# its image rejection at the image row's seeds and conditions.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+model-records: layout
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I CORNER \
+		signoff sim $(RECORDED) model_records --corner CORNER -j 1 --out $(RECORDED_OUT)/model_records_CORNER
+
+model-image: layout
+	signoff sim $(RECORDED) model_image --corner tt --samples 8 -j $(JOBS) --out $(RECORDED_OUT)/model_image
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.

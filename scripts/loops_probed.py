@@ -12,22 +12,12 @@ their REG port.
 """
 
 import os
-import re
-import subprocess
 import sys
 
+from command_deck import ROOT, DeckError, deck_text, run_deck, signoff_files
 from runlog import RunLogError, read_figures, take
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "loops.sp")
-
-# The start-up lines of signoff's own runs, so this deck simulates alike.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 SIDES = {"gp": "REGP", "gn": "REGN"}
 
@@ -116,66 +106,20 @@ def probed_core(netlist):
     return "\n".join(text) + "\n", moved
 
 
-def deck_text(header, netlist, probed):
-    """The loops deck with signoff's header and netlist, the probed core and absolute includes."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            path = words[1]
-            for base in (ROOT, os.path.dirname(DECK)):
-                if os.path.isfile(os.path.join(base, path)):
-                    path = os.path.join(base, path)
-                    break
-            else:
-                raise ProbeError(f"missing include {words[1]} of {DECK}")
-            line = f".include {path}"
-        body.append(line)
-    title = lines[0]
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {probed}"] + body) + "\n"
-
-
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"loops_probed: {missing} is not set", file=sys.stderr)
-        return 2
-
-    try:
+        folder, header, netlist = signoff_files()
         with open(netlist) as handle:
             core, moved = probed_core(handle.read())
         probed = os.path.join(folder, "gm_splitter_probed.spice")
         with open(probed, "w") as handle:
             handle.write(core)
-        run = os.path.join(folder, "loops.sp")
-        with open(run, "w") as handle:
-            handle.write(deck_text(header, netlist, probed))
-    except (OSError, ProbeError) as error:
-        print(f"loops_probed: {error}", file=sys.stderr)
-        return 1
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-
-    result = subprocess.run(["ngspice", "-b", run], cwd=folder, capture_output=True, text=True)
-    log = os.path.join(folder, "loops.log")
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"^\s*Error|interrupted", result.stdout + result.stderr, re.M)
-    if failed:
-        print(f"loops_probed: ngspice failed, see {log}", file=sys.stderr)
-        return 1
-
-    try:
+        log = run_deck(folder, "loops", deck_text(DECK, header, netlist, [probed]))
         figures = read_figures(log)
         for needed in ("gm_pm_deg", "ota_pm_deg", "cmfb_pm_deg"):
             take(figures, needed)
-    except RunLogError as error:
-        print(f"loops_probed: {error}, see {log}", file=sys.stderr)
+    except (OSError, ProbeError, DeckError, RunLogError) as error:
+        print(f"loops_probed: {error}", file=sys.stderr)
         return 1
     print(f"probe_fingers_gp = {moved['gp']}")
     print(f"probe_fingers_gn = {moved['gn']}")

@@ -303,6 +303,85 @@ def flow_case(name, slacks=FLOW_SLACKS, skip=(), garble=(), routed=True, last_co
         report.write(json.dumps({key: value for key, value in metrics.items() if key not in metrics_skip}, indent=0) + "\n")
 
 
+# MODEL BLOCKS
+# Tables as the model bench's decks write them (wrdata with vector names).
+
+MODEL_GM = {"i": (1.5e-3, 200e6, (0.571, 0.286, 0.143)), "q": (1.52e-3, 190e6, (0.573, 0.284, 0.143))}
+MODEL_CS = {"ia": 29.0e-12, "ib": 29.1e-12, "qa": 28.9e-12, "qb": 29.2e-12}
+MODEL_WINDOWS = {"ia": 160e-9, "ib": 320e-9, "qa": 165e-9, "qb": 325e-9}
+MODEL_OFFSETS = {"ia": 1e-4, "ib": 7e-4, "qa": -2e-4, "qb": 5e-4}
+MODEL_LEAK = -1.2e5
+MODEL_READ_GAIN = 0.9999
+MODEL_READ_TAU = 2e-9
+
+
+def write_table(name, names, rows, garble_row=None):
+    lines = [" ".join(f"{name:>18}" for name in names)]
+    for index, row in enumerate(rows):
+        words = [f"{value:.10e}" for value in row]
+        if index == garble_row:
+            words[1] = "1.2.3"
+        lines.append(" ".join(words))
+    with open(os.path.join(HERE, name), "w") as table:
+        table.write(HEADER)
+        table.writelines(line + "\n" for line in lines)
+
+
+def model_gm_case(name, shift_hz=0.0, sign=1.0, skip=(), garble=False):
+    names = ["frequency"]
+    for channel in "iq":
+        names += [f"gm_{channel}_re", f"gm_{channel}_im"]
+    for channel in "iq":
+        names += [f"w{part}_{channel}" for part in (4, 2, 1)]
+    rows = []
+    for k in range(81):
+        frequency = 30e6 + 0.5e6 * k + shift_hz
+        row = [frequency]
+        for channel in "iq":
+            gm0, pole, _ = MODEL_GM[channel]
+            gm = sign * gm0 / complex(1, frequency / pole)
+            row += [gm.real, gm.imag]
+        for channel in "iq":
+            row += list(MODEL_GM[channel][2])
+        rows.append(row)
+    keep = [index for index, column in enumerate(names) if column not in skip]
+    write_table(name, [names[index] for index in keep], [[row[index] for index in keep] for row in rows],
+                garble_row=5 if garble else None)
+
+
+def model_integrator_value(side, time, charge_gain=True):
+    """Output of one integrator: its offset, a ramp under the test current, then a slow leak."""
+    begin = MODEL_WINDOWS[side]
+    slope = 50e-6 / MODEL_CS[side] if charge_gain else 0.0
+    start, stop, after = begin + 2.05e-9, begin + 158.05e-9, begin + 159.5e-9
+    ramp = slope * (min(max(time, start), stop) - start)
+    if time > after:
+        ramp *= math.exp(-MODEL_LEAK * (time - after))
+    return MODEL_OFFSETS[side] + ramp
+
+
+def model_pin_value(sides, time, charge_gain=True):
+    """A pin read from each side in turn, settling with one time constant."""
+    held = 0.0
+    for side in sides:
+        read = MODEL_WINDOWS[side] + 160e-9
+        if time < read:
+            break
+        final = MODEL_READ_GAIN * model_integrator_value(side, read + 75e-9, charge_gain)
+        held += (final - held) * (1 - math.exp(-(time - read) / MODEL_READ_TAU))
+    return held
+
+
+def model_integrator_case(name, stop=565e-9, charge_gain=True):
+    names = ["time", "out_i", "out_q", "int_ia", "int_ib", "int_qa", "int_qb"]
+    rows = []
+    for k in range(int(round(stop / 0.25e-9)) + 1):
+        time = 0.25e-9 * k
+        rows.append([time, model_pin_value(("ia", "ib"), time, charge_gain), model_pin_value(("qa", "qb"), time, charge_gain)]
+                    + [model_integrator_value(side, time, charge_gain) for side in ("ia", "ib", "qa", "qb")])
+    write_table(name, names, rows)
+
+
 def main():
     write("image_ideal.log", tone_lines(1.0, 0.0))
     write("image_imbalanced.log", tone_lines(1.03, 1.5))
@@ -356,6 +435,14 @@ def main():
     flow_case("flow_no_activity", annotated=0)
     flow_case("flow_garbled_power", garble={"power"})
     flow_case("flow_missing_area", metrics_skip={"finish__design__instance__area__stdcell"})
+    model_gm_case("model_gm_known.txt")
+    model_gm_case("model_gm_inverted.txt", sign=-1.0)
+    model_gm_case("model_gm_off_grid.txt", shift_hz=0.1e6)
+    model_gm_case("model_gm_missing_share.txt", skip={"w1_q"})
+    model_gm_case("model_gm_garbled.txt", garble=True)
+    model_integrator_case("model_integrator_known.txt")
+    model_integrator_case("model_integrator_short.txt", stop=500e-9)
+    model_integrator_case("model_integrator_dead.txt", charge_gain=False)
 
 
 if __name__ == "__main__":
