@@ -15,7 +15,7 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic model-records model-image $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic model-records model-image fir-plot $(BENCHES)
 
 all: tone
 
@@ -94,6 +94,13 @@ model-records: layout
 
 model-image: layout
 	signoff sim $(RECORDED) model_image --corner tt --samples 8 -j $(JOBS) --out $(RECORDED_OUT)/model_image
+
+# The datasheet's response plot, from the model records above and the
+# transistor figures of a whole-circuit sign-off run. CAPTION names both runs.
+FIR_VALUES ?= build/signoff/gemtap/spec/values.csv
+fir-plot:
+	@test -n "$(CAPTION)" || { echo "fir-plot: give CAPTION, naming the records' and the sign-off's runs"; exit 1; }
+	$(PYTHON) scripts/plot_fir_response.py $(RECORDED_OUT) $(FIR_VALUES) doc/fir_response.png --caption "$(CAPTION)"
 
 # CROSSED CORNERS
 # A failed run leaves its figures missing, which the table reports as missed.

@@ -382,6 +382,67 @@ def model_integrator_case(name, stop=565e-9, charge_gain=True):
     write_table(name, names, rows)
 
 
+# FIR RESPONSE PLOT
+# A model_response.csv and a signoff values.csv as their writers lay them out.
+
+def write_csv(name, rows):
+    with open(os.path.join(HERE, name), "w") as table:
+        table.writelines(",".join(str(value) for value in row) + "\n" for row in rows)
+
+
+def fir_cases():
+    header = ["frequency_hz", "gain_i", "gain_q", "irr_db"]
+    write_csv("fir_response_known.csv", [header, [50e6, 3.0, 3.01, 70.0], [65.625e6, 0.03, 0.031, 60.0]])
+    write_csv("fir_response_garbled.csv", [header, [50e6, "x", 3.01, 70.0]])
+    write_csv("fir_response_zero.csv", [header, [50e6, 0.0, 3.01, 70.0]])
+    values = [["row", "where", "value", "unit", "netlist"],
+              ["conversion_gain", "tt", 9.8, "dB", "schematic"],
+              ["conversion_gain", "ss_cold", 8.2, "dB", "schematic"],
+              ["conversion_gain", "ss_hot", 7.6, "dB", "schematic"],
+              ["conversion_gain", "ff_cold", 12.2, "dB", "schematic"],
+              ["alias_rejection", "ss_cold", 36.0, "dB", "schematic"],
+              ["alias_rejection", "ff_cold", 37.5, "dB", "schematic"],
+              ["image_rejection", "tt temp=-40 vdd=1.62 sample 1", 41.3, "dB", "schematic"]]
+    write_csv("fir_values_known.csv", values)
+    write_csv("fir_values_no_alias.csv", [row for row in values if row[0] != "alias_rejection"])
+    write_csv("fir_values_no_gain.csv", [row for row in values if row[:2] != ["conversion_gain", "ss_hot"]])
+
+
+# DATASHEET TABLE
+# Sign-off runs' values.csv files, one folder per configuration.
+
+DATASHEET_VALUES = {
+    "gemtap": [("conversion_gain", "tt", 9.84), ("conversion_gain", "ss_cold", 8.19),
+               ("conversion_gain", "ss_hot", 7.56), ("conversion_gain", "ff_cold", 12.2),
+               ("function", "tt", 0.05), ("function", "ss_hot", 0.14),
+               ("image_rejection", "tt temp=-40 vdd=1.62 sample 1", 44.2),
+               ("image_rejection", "tt temp=85 vdd=1.62 sample 2", 40.9),
+               ("image_rejection", "tt temp=-40 vdd=1.62 sample 3", 53.3),
+               ("alias_rejection", "ss_cold", 36.5), ("alias_rejection", "ff_cold", 36.9),
+               ("tap_error", "tt vdd=1.62 sample 1", 0.39), ("tap_error", "tt vdd=1.62 sample 2", 0.60),
+               ("settling", "tt", 0.03), ("noise_figure", "tt", 19.26), ("power", "tt", 8.42),
+               ("gm_loop_stability", "tt", 77.3), ("integrator_stability", "tt", 67.1),
+               ("cmfb_stability", "tt", 84.3), ("startup", "tt", 370.5),
+               ("model_agreement", "tt", 0.04), ("model_agreement", "ss_cold", 0.15),
+               ("model_gain_typical", "tt", 9.79)],
+    "gemtap_core": [("tap_error", "tt vdd=1.62 sample 1", 0.51), ("tap_error", "ss_cold vdd=1.62 sample 4", 0.76),
+                    ("tap_error", "ss_cold vdd=1.62 sample 5", 0.70)],
+}
+
+
+def datasheet_case(name, skip=(), garble=None):
+    for config, rows in DATASHEET_VALUES.items():
+        folder = os.path.join(HERE, name, config, "spec")
+        os.makedirs(folder, exist_ok=True)
+        lines = [["row", "where", "value", "unit", "netlist"]]
+        for row, where, value in rows:
+            if (config, row) in skip:
+                continue
+            lines.append([row, where, "9..1" if (config, row, where) == garble else value, "dB", "schematic"])
+        with open(os.path.join(folder, "values.csv"), "w") as table:
+            table.writelines(",".join(str(value) for value in line) + "\n" for line in lines)
+
+
 def main():
     write("image_ideal.log", tone_lines(1.0, 0.0))
     write("image_imbalanced.log", tone_lines(1.03, 1.5))
@@ -443,6 +504,10 @@ def main():
     model_integrator_case("model_integrator_known.txt")
     model_integrator_case("model_integrator_short.txt", stop=500e-9)
     model_integrator_case("model_integrator_dead.txt", charge_gain=False)
+    fir_cases()
+    datasheet_case("datasheet_known")
+    datasheet_case("datasheet_no_model", skip={("gemtap", "model_agreement")})
+    datasheet_case("datasheet_garbled", garble=("gemtap_core", "tap_error", "ss_cold vdd=1.62 sample 5"))
 
 
 if __name__ == "__main__":
