@@ -28,11 +28,20 @@ Cloadin outin 0 1p
 Cloadqp outqp 0 1p
 Cloadqn outqn 0 1p
 
+* SOLVER
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+
+* OPERATING POINT
+* A transient of 3 us in 1 ns steps from the start, with no Newton, gmin or
+* source stepping first. At 1.62 V and -40 C some seeds fail the stepping,
+* and ngspice's default fallback then lands in a state with the regulated
+* loop off (half the Gm and a phase lead).
+optran 0 0 0 1n 3u 0
 
 * GM AND PART CURRENTS
 * Currents per volt of EMF, positive into the integrator input and out of

@@ -11,7 +11,7 @@ module gemtap_channel_model #(
     parameter real GAIN_B_V_PER_C = 1.0 / 27.5e-12,
     parameter real OFFSET_A_V     = 0.0,         // output after reset
     parameter real OFFSET_B_V     = 0.0,
-    parameter real LEAK_A_PER_S   = 0.0,         // decay rate of the integrated value
+    parameter real LEAK_A_PER_S   = 0.0,         // decay rate of the held value
     parameter real LEAK_B_PER_S   = 0.0,
     parameter real READ_A_GAIN    = 1.0,         // held sample over integrator output
     parameter real READ_B_GAIN    = 1.0,
@@ -43,12 +43,14 @@ module gemtap_channel_model #(
         return bit_set ? share : -share;
     endfunction
 
-    // The differential EMF's pair of Gm sides, one pole
+    // The Gm current follows the EMF through one pole
     // d(current)/dt = 2 pi fp (Gm emf - current)
     // and the tap level, the sum of the part shares with their signs
     // level = +/-share_4 +/-share_2 +/-share_1
-    // The integrating side adds its charge and leaks
-    // dv/dt = gain (level current) - leak (v - offset)
+    // The integrating side adds its charge
+    // dv/dt = gain (level current)
+    // and the idle side leaks towards its offset until it is reset
+    // dv/dt = -leak (v - offset)
     // RD and RST together reset both sides. Otherwise the idle side is read
     // onto the hold node (RD) or reset (RST).
     always #(STEP_PS) begin
@@ -57,11 +59,9 @@ module gemtap_channel_model #(
 
         // INTEGRATION
         if (sel)
-            integrator_a = integrator_a + STEP_S * (GAIN_A_V_PER_C * level * current
-                                                    - LEAK_A_PER_S * (integrator_a - OFFSET_A_V));
+            integrator_a = integrator_a + STEP_S * GAIN_A_V_PER_C * level * current;
         else
-            integrator_b = integrator_b + STEP_S * (GAIN_B_V_PER_C * level * current
-                                                    - LEAK_B_PER_S * (integrator_b - OFFSET_B_V));
+            integrator_b = integrator_b + STEP_S * GAIN_B_V_PER_C * level * current;
 
         // RESET AND READOUT
         if (rd && rst) begin

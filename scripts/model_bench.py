@@ -29,12 +29,15 @@ TONE_HZ = 50e6
 TONE_V = 0.1
 TONE_PHASE_DEG = 30.0
 
-# Test charge of the integrator block: 50 uA differential for 156 ns.
+# Test charge of the integrator block: 50 uA differential for 156 ns, positive
+# in the first window that an integrator integrates and negative in its
+# second, 320 ns later.
 TEST_CURRENT_A = 50e-6
 TEST_SECONDS = 156e-9
 TEST_CHARGE_C = TEST_CURRENT_A * TEST_SECONDS
+SECOND_CHARGE_S = 320e-9
 
-# Integrator windows of the block deck: start of the window each one
+# Integrator windows of the block deck: start of the first window each one
 # integrates, and the pin it is read onto.
 WINDOWS = {"ia": (160e-9, "out_i"), "ib": (320e-9, "out_i"), "qa": (165e-9, "out_q"), "qb": (325e-9, "out_q")}
 BEFORE_S = 1.9e-9
@@ -139,33 +142,49 @@ def settle_time(time, trace, start, final):
 
 
 def integrator_block(path):
+    """Model parameters of each integrator from its two test charges.
+
+    With v(t) the integrator output in the window of the positive charge and
+    w(t) in that of the negative one, each measured from the window start:
+    charge gain = ((v(after) - v(before)) - (w(after) - w(before))) / 2 Q
+    leak        = -ln((v(sample) - w(sample)) / (v(after) - w(after))) / (sample - after)
+    offset      = (v(sample) + w(sample)) / 2
+    read gain   = (pin(sample) difference) / (v(sample) - w(sample))
+    What the mismatch integrates at zero EMF is common to both windows, so it
+    leaves the charge gain and lands in the offset."""
     table = read_table(path)
     time = column(table, "time", path)
     parameters = {}
     figures = {}
-    for side, (begin, pin) in WINDOWS.items():
+    for side, (begin, pin_name) in WINDOWS.items():
         trace = column(table, f"int_{side}", path)
-        before = value_at(time, trace, begin + BEFORE_S)
-        after = value_at(time, trace, begin + AFTER_S)
-        sample = value_at(time, trace, begin + SAMPLE_S)
-        held = value_at(time, column(table, pin, path), begin + SAMPLE_S)
-        gain = (after - before) / TEST_CHARGE_C
-        if gain <= 0:
-            raise ModelError(f"integrator {side} gives no positive charge gain: {gain:g} V/C")
-        ratio = (sample - before) / (after - before)
+        pin = column(table, pin_name, path)
+        windows = []
+        for start in (begin, begin + SECOND_CHARGE_S):
+            windows.append({"before": value_at(time, trace, start + BEFORE_S),
+                            "after": value_at(time, trace, start + AFTER_S),
+                            "sample": value_at(time, trace, start + SAMPLE_S),
+                            "pin": value_at(time, pin, start + SAMPLE_S)})
+        positive, negative = windows
+        swing = (positive["after"] - positive["before"]) - (negative["after"] - negative["before"])
+        if swing < 1e-3:
+            raise ModelError(f"the test charges moved integrator {side} by {swing:g} V, not a positive charge gain")
+        gain = swing / (2 * TEST_CHARGE_C)
+        ratio = (positive["sample"] - negative["sample"]) / (positive["after"] - negative["after"])
         if ratio <= 0:
             raise ModelError(f"integrator {side} lost its sample before the readout")
         leak = -math.log(ratio) / (SAMPLE_S - AFTER_S)
-        read_gain = held / sample
-        read_tau = settle_time(time, column(table, pin, path), begin + READ_S, held)
+        read_gain = (positive["pin"] - negative["pin"]) / (positive["sample"] - negative["sample"])
+        offset = (positive["sample"] + negative["sample"]) / 2
+        read_tau = settle_time(time, pin, begin + READ_S, positive["pin"])
         upper = side.upper()
         parameters[f"GAIN_{upper}_V_PER_C"] = gain
-        parameters[f"OFFSET_{upper}_V"] = before
+        parameters[f"OFFSET_{upper}_V"] = offset
         parameters[f"LEAK_{upper}_PER_S"] = leak
         parameters[f"READ_{upper}_GAIN"] = read_gain
         parameters[f"READ_{upper}_TAU_S"] = read_tau
         figures[f"cs_effective_{side}_pf"] = 1e12 / gain
-        figures[f"offset_{side}_mv"] = 1e3 * before
+        figures[f"offset_{side}_mv"] = 1e3 * offset
         figures[f"leak_{side}_per_us"] = 1e-6 * leak
         figures[f"read_gain_{side}"] = read_gain
         figures[f"read_tau_{side}_ns"] = 1e9 * read_tau

@@ -16,6 +16,8 @@ from model_sweeps import ModelError  # noqa: E402
 GM = {"i": (1.5e-3, 200e6, (0.571, 0.286, 0.143)), "q": (1.52e-3, 190e6, (0.573, 0.284, 0.143))}
 CS = {"ia": 29.0e-12, "ib": 29.1e-12, "qa": 28.9e-12, "qb": 29.2e-12}
 OFFSETS = {"ia": 1e-4, "ib": 7e-4, "qa": -2e-4, "qb": 5e-4}
+DRIFT = 2e4
+LEAK = -1.2e5
 
 
 def case(name):
@@ -76,8 +78,9 @@ def test_integrator_block_known():
     for side in ("ia", "ib", "qa", "qb"):
         upper = side.upper()
         assert parameters[f"GAIN_{upper}_V_PER_C"] == pytest.approx(1 / CS[side], rel=2e-3)
-        assert parameters[f"OFFSET_{upper}_V"] == pytest.approx(OFFSETS[side], abs=1e-7)
-        assert parameters[f"LEAK_{upper}_PER_S"] == pytest.approx(-1.2e5, rel=0.02)
+        drifted = OFFSETS[side] + DRIFT * 159.5e-9 * math.exp(-LEAK * 75.5e-9)
+        assert parameters[f"OFFSET_{upper}_V"] == pytest.approx(drifted, abs=2e-6)
+        assert parameters[f"LEAK_{upper}_PER_S"] == pytest.approx(LEAK, rel=0.02)
         assert parameters[f"READ_{upper}_GAIN"] == pytest.approx(0.9999, abs=2e-5)
         assert parameters[f"READ_{upper}_TAU_S"] == pytest.approx(2e-9, abs=0.3e-9)
         assert figures[f"cs_effective_{side}_pf"] == pytest.approx(1e12 * CS[side], rel=2e-3)
@@ -85,7 +88,7 @@ def test_integrator_block_known():
 
 @pytest.mark.parametrize("name, message", [
     ("model_integrator_short.txt", "does not reach"),
-    ("model_integrator_dead.txt", "no positive charge gain"),
+    ("model_integrator_dead.txt", "not a positive charge gain"),
     ("model_integrator_absent.txt", "no table"),
 ])
 def test_integrator_block_fails_on_bad_runs(name, message):

@@ -311,6 +311,7 @@ MODEL_CS = {"ia": 29.0e-12, "ib": 29.1e-12, "qa": 28.9e-12, "qb": 29.2e-12}
 MODEL_WINDOWS = {"ia": 160e-9, "ib": 320e-9, "qa": 165e-9, "qb": 325e-9}
 MODEL_OFFSETS = {"ia": 1e-4, "ib": 7e-4, "qa": -2e-4, "qb": 5e-4}
 MODEL_LEAK = -1.2e5
+MODEL_DRIFT = 2e4
 MODEL_READ_GAIN = 0.9999
 MODEL_READ_TAU = 2e-9
 
@@ -350,21 +351,27 @@ def model_gm_case(name, shift_hz=0.0, sign=1.0, skip=(), garble=False):
 
 
 def model_integrator_value(side, time, charge_gain=True):
-    """Output of one integrator: its offset, a ramp under the test current, then a slow leak."""
-    begin = MODEL_WINDOWS[side]
-    slope = 50e-6 / MODEL_CS[side] if charge_gain else 0.0
-    start, stop, after = begin + 2.05e-9, begin + 158.05e-9, begin + 159.5e-9
-    ramp = slope * (min(max(time, start), stop) - start)
-    if time > after:
-        ramp *= math.exp(-MODEL_LEAK * (time - after))
-    return MODEL_OFFSETS[side] + ramp
+    """Output of one integrator: a positive test charge in its first window and
+    a negative one in its second, a drift from mismatch in both, and after each
+    a slow leak towards the reset level."""
+    value = MODEL_OFFSETS[side]
+    for start, sign in ((MODEL_WINDOWS[side], 1.0), (MODEL_WINDOWS[side] + 320e-9, -1.0)):
+        if time < start:
+            break
+        slope = sign * 50e-6 / MODEL_CS[side] if charge_gain else 0.0
+        charged, after = start + 2.05e-9, start + 159.5e-9
+        swing = slope * (min(max(time, charged), start + 158.05e-9) - charged) + MODEL_DRIFT * (min(time, after) - start)
+        if time > after:
+            swing *= math.exp(-MODEL_LEAK * (time - after))
+        value = MODEL_OFFSETS[side] + swing
+    return value
 
 
 def model_pin_value(sides, time, charge_gain=True):
     """A pin read from each side in turn, settling with one time constant."""
     held = 0.0
-    for side in sides:
-        read = MODEL_WINDOWS[side] + 160e-9
+    reads = sorted((MODEL_WINDOWS[side] + 160e-9 + 320e-9 * second, side) for side in sides for second in (0, 1))
+    for read, side in reads:
         if time < read:
             break
         final = MODEL_READ_GAIN * model_integrator_value(side, read + 75e-9, charge_gain)
@@ -372,7 +379,7 @@ def model_pin_value(sides, time, charge_gain=True):
     return held
 
 
-def model_integrator_case(name, stop=565e-9, charge_gain=True):
+def model_integrator_case(name, stop=881e-9, charge_gain=True):
     names = ["time", "out_i", "out_q", "int_ia", "int_ib", "int_qa", "int_qb"]
     rows = []
     for k in range(int(round(stop / 0.25e-9)) + 1):
@@ -502,7 +509,7 @@ def main():
     model_gm_case("model_gm_missing_share.txt", skip={"w1_q"})
     model_gm_case("model_gm_garbled.txt", garble=True)
     model_integrator_case("model_integrator_known.txt")
-    model_integrator_case("model_integrator_short.txt", stop=500e-9)
+    model_integrator_case("model_integrator_short.txt", stop=700e-9)
     model_integrator_case("model_integrator_dead.txt", charge_gain=False)
     fir_cases()
     datasheet_case("datasheet_known")

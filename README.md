@@ -20,6 +20,8 @@ The taps are built by a 3-bit binary current splitter. A regulated-cascode Gm dr
 
 The sequencer (rtl/sequencer.sv) generates the tap words and integrator phases of both channels from CLK, and retime passes them to the tap drivers on the two clock edges, so the I/Q timing is set by the clock and not by the routed logic.
 
+A real-number model of the two channels (model/gemtap_model.sv) takes its Gm, part shares and integrator figures from block simulations at the corner being judged, and is held to the transistors' gain within 0.5 dB at every corner. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, control sequence, results per corner and the test procedure.
+
 ## Results
 
 Every block is at transistor level. The Gm/splitter core is drawn (doc/layout.rst), and every whole-circuit run simulates it as extracted from its layout, with the capacitance of its wiring. The other blocks are schematics with junction areas on the IP's own devices, and the nets between blocks carry estimated wire loads. The kit's standard cells in tap_driver are simulated from the kit's netlists, which carry no junction areas, because signoff keeps those netlists (signoff/pending); `make driver-drawn` reruns the driver bench with the cells extracted from their layout. Open items, with their reasons and best figures, are listed in signoff/pending, which CI prints.
@@ -81,6 +83,7 @@ The project needs these tools, which the `chip` machines carry:
 | Icarus Verilog 13 (iverilog, vvp) | Simulates rtl/sequencer.sv in the sequencer's benches, in the circuit through ngspice's d_cosim (ivlng.so), and for the bench stimulus |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys, OpenROAD and OpenSTA | Routes the sequencer on sky130hd and times it (scripts/flow.sh) |
 | KLayout's Python module ($PYTHON_EXE) | The layout plot in doc/ (`make layout-png`), outside CI |
+| Python's matplotlib (requirements-plots.txt) | The datasheet's other plots, outside CI |
 
 The Python packages are installed from requirements.txt, in a virtual environment as .ci/run does:
 
@@ -166,6 +169,7 @@ Each leaf block is one hand-written SPICE subcircuit with the reason for each si
 | channel | spice/channel.spice | One channel, with estimated wire loads on the long nets between blocks |
 | gemtap | spice/gemtap.spice | retime ahead of iq_pair, which holds the bias and the I and Q channels |
 | sequencer | rtl/sequencer.sv, flow/config.mk, flow/constraint.sdc | Synthesisable SystemVerilog: a 16-clock window counter, the Hann table, the walk step, TM read at each window boundary and a two-flop reset synchroniser. 24 flip-flops and 119 cells when routed on sky130hd |
+| model | model/gemtap_model.sv | Real-number SystemVerilog model of both channels behind retime: a one-pole Gm from the EMF, the part shares of the splitter, per integrator a charge gain, leak and reset offset, and the readout's gain and settling. Its parameters come from the model bench's block simulations |
 
 The design notes (doc/design_notes.rst) keep every design failure met so far with its cause and fix, and the design review (doc/design_review.rst) keeps each fault found in the plan with the bench that covers it.
 
@@ -191,6 +195,7 @@ scripts/stimulus.py writes the sources. It takes the level of each control at ea
 | loops | benches/loops.sp, run by scripts/loops_probed.py | Middlebrook probes on the four regulated loops of both channels, with the switch gates held at the tap driver's static levels by DC sources, and on the OTA's differential and CMFB loops in readout, integration and reset. The script cuts each probe into a copy of the extracted core between the regulator and load drains and the units' gates | gm_pm_deg, ota_pm_deg, cmfb_pm_deg (worst) |
 | split | benches/split.sp | The extracted core alone (signoff/gemtap_core.toml) with steer as its load, held at the integrator's input level, +30 mV and -30 mV DC, an operating point at each code, levels by scripts/split_levels.py | tap_error_pct and the eight levels |
 | startup | benches/startup.sp | Integrator with bias and driver, 1 us supply ramp from discharged capacitors | settle_ns, the last time the output common mode is more than 10 mV from its final value or more than 20 mV from Vcm |
+| model | benches/model_gm.sp, benches/model_integrator.sp and benches/model_tone.sp, run by scripts/model_bench.py | .ac of both channels on the 100 ohm source (the Gm and part currents into integrator A at code 7), a transient of both channels under zero EMF with a 50 uA differential test current into each integrator for 156 ns (charge gain, reset offset, leak to the sampling instant, readout gain and settling), then the model with the sequencer in Icarus on the tone bench's 50 MHz tone, and a short whole-circuit tone (reset window, one window and its readout) through retime from sources | gain_error_db against the short tone, the model's own gain_db and gm_ms, and every block figure |
 | flow | scripts/flow.sh | The stock OpenROAD flow (sky130hd) on rtl/sequencer.sv with flow/config.mk and flow/constraint.sdc, then OpenSTA on the routed netlist and its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, and its power at tt_025C_1v80 with the logic bench's activity | setup_slack_ns, hold_slack_ns, violations, power_mw |
 | sequencer | tb/sequencer_tb.sv and tb/sequencer_reset.sv, run by scripts/logic_bench.sh | rtl/sequencer.sv in Icarus. The logic bench checks every output at every clock against a reference built from the tap definition, in every TM, across mode changes and resets in mid-run, and Q against the I word of the same clock. The reset test starts from unknown registers, with TM known and unknown before reset. With `+vcd=PATH` the logic bench dumps sequencer_tb.dut over six windows of TM = 00, for power estimation | failures, unknown_outputs |
 
