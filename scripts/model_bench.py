@@ -40,9 +40,9 @@ SECOND_CHARGE_S = 320e-9
 # Integrator windows of the block deck: start of the first window each one
 # integrates, and the pin it is read onto.
 WINDOWS = {"ia": (160e-9, "out_i"), "ib": (320e-9, "out_i"), "qa": (165e-9, "out_q"), "qb": (325e-9, "out_q")}
-BEFORE_S = 1.9e-9
-AFTER_S = 159.5e-9
+END_S = 160e-9
 READ_S = 160e-9
+SETTLED_S = 200e-9
 SAMPLE_S = 235e-9
 
 
@@ -144,10 +144,14 @@ def settle_time(time, trace, start, final):
 def integrator_block(path):
     """Model parameters of each integrator from its two test charges.
 
-    With v(t) the integrator output in the window of the positive charge and
-    w(t) in that of the negative one, each measured from the window start:
-    charge gain = ((v(after) - v(before)) - (w(after) - w(before))) / 2 Q
-    leak        = -ln((v(sample) - w(sample)) / (v(after) - w(after))) / (sample - after)
+    v is the integrator's output in the window of the positive charge and w
+    in that of the negative one, both at a time from the window's start. At
+    the window's end the OTA still lags its charge by up to 1 %, so the charge
+    gain is taken at the sampling instant, when the output has settled, and
+    the leak is that of the held value from 40 ns into the readout to the
+    sampling instant:
+    leak        = -ln((v(sample) - w(sample)) / (v(settled) - w(settled))) / (sample - settled)
+    charge gain = (v(sample) - w(sample)) exp(leak (sample - end)) / 2 Q
     offset      = (v(sample) + w(sample)) / 2
     read gain   = (pin(sample) difference) / (v(sample) - w(sample))
     What the mismatch integrates at zero EMF is common to both windows, so it
@@ -161,20 +165,19 @@ def integrator_block(path):
         pin = column(table, pin_name, path)
         windows = []
         for start in (begin, begin + SECOND_CHARGE_S):
-            windows.append({"before": value_at(time, trace, start + BEFORE_S),
-                            "after": value_at(time, trace, start + AFTER_S),
+            windows.append({"settled": value_at(time, trace, start + SETTLED_S),
                             "sample": value_at(time, trace, start + SAMPLE_S),
                             "pin": value_at(time, pin, start + SAMPLE_S)})
         positive, negative = windows
-        swing = (positive["after"] - positive["before"]) - (negative["after"] - negative["before"])
+        swing = positive["sample"] - negative["sample"]
         if swing < 1e-3:
             raise ModelError(f"the test charges moved integrator {side} by {swing:g} V, not a positive charge gain")
-        gain = swing / (2 * TEST_CHARGE_C)
-        ratio = (positive["sample"] - negative["sample"]) / (positive["after"] - negative["after"])
+        ratio = swing / (positive["settled"] - negative["settled"])
         if ratio <= 0:
-            raise ModelError(f"integrator {side} lost its sample before the readout")
-        leak = -math.log(ratio) / (SAMPLE_S - AFTER_S)
-        read_gain = (positive["pin"] - negative["pin"]) / (positive["sample"] - negative["sample"])
+            raise ModelError(f"integrator {side} lost its sample during the readout")
+        leak = -math.log(ratio) / (SAMPLE_S - SETTLED_S)
+        gain = swing * math.exp(leak * (SAMPLE_S - END_S)) / (2 * TEST_CHARGE_C)
+        read_gain = (positive["pin"] - negative["pin"]) / swing
         offset = (positive["sample"] + negative["sample"]) / 2
         read_tau = settle_time(time, pin, begin + READ_S, positive["pin"])
         upper = side.upper()
