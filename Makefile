@@ -15,7 +15,8 @@ RECORDED_OUT ?= build/recorded
 CROSSED_OUT ?= build/crossed
 
 .PHONY: all check test signoff pending stimulus cases table clean crossed layout layout-png split \
-	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic $(BENCHES)
+	tone-powerup tone-cm image-duty49 walk-ss-cold driver driver-drawn rtl logic plots plots-walk plots-noise \
+	$(BENCHES)
 
 all: tone
 
@@ -94,6 +95,19 @@ crossed: layout rtl
 		> $(CROSSED_OUT)/$$0_$$1.log 2>&1 || echo "$$0 at $$1: signoff sim did not pass, see its log"'
 	$(PYTHON) scripts/crossed_table.py --config $(CROSSED) --runs $(CROSSED_OUT) \
 		--benches "$(CROSSED_BENCHES)" --crossings "$(CROSSINGS)" --out doc/crossed_corners.rst
+
+# DATASHEET PLOTS
+# Each bench runs at tt, and its script draws the plot in doc/ from the run
+# folder. The scripts need matplotlib, which CI does not install.
+plots: plots-walk plots-noise
+
+plots-walk: layout rtl
+	signoff sim $(CONFIG) walk --corner tt -j $(JOBS) --out build/sim/walk
+	$(PYTHON) scripts/walk_plot.py build/sim/walk --out doc/walk_levels.png
+
+plots-noise: layout rtl
+	signoff sim $(CONFIG) noise --corner tt -j $(JOBS) --out build/sim/noise
+	$(PYTHON) scripts/noise_plot.py build/sim/noise --out doc/noise_contributors.png
 
 # TESTS
 check: test pending signoff

@@ -303,6 +303,63 @@ def flow_case(name, slacks=FLOW_SLACKS, skip=(), garble=(), routed=True, last_co
         report.write(json.dumps({key: value for key, value in metrics.items() if key not in metrics_skip}, indent=0) + "\n")
 
 
+BLOCKS = ("gm_splitter", "bias", "steer", "tap_driver", "retime", "integrator", "readout")
+
+
+def sim_case(name, bench, runs, extracted=("gm_splitter",), skip_cells=()):
+    """A signoff sim folder: the post script's figures and the cell netlists of each run.
+
+    runs maps a run's folder name to its post.log lines, or to None for a run
+    that left no post.log."""
+    for run, lines in runs.items():
+        folder = os.path.join(HERE, name, "spec", bench, run)
+        os.makedirs(folder, exist_ok=True)
+        if lines is not None:
+            with open(os.path.join(folder, "post.log"), "w") as log:
+                log.write(HEADER)
+                log.writelines(line + "\n" for line in lines)
+        if run in skip_cells:
+            continue
+        cells = []
+        for block in BLOCKS:
+            cells += [f"* {block}, extracted by Magic" if block in extracted else f"* {block}",
+                      f".subckt {block} VDD VSS", ".ends"]
+        with open(os.path.join(folder, "cells.spice"), "w") as netlist:
+            netlist.write(HEADER)
+            netlist.writelines(line + "\n" for line in cells)
+
+
+def walk_post_lines(errors_i, errors_q, skip=(), garble=()):
+    """What walk_levels.py prints for levels off the ideal line by these errors, per
+    code from 1 to 6, in % of full scale."""
+    lines = []
+    worst = 0.0
+    for channel, errors in (("i", errors_i), ("q", errors_q)):
+        for code in range(8):
+            name = f"level_{channel}_{code}"
+            level = 2 * code - 7 + 7 * errors.get(code, 0.0) / 100
+            if name not in skip:
+                lines.append(f"{name} = {'1.2.3' if name in garble else f'{level:.6g}'}")
+        error = max([abs(value) for value in errors.values()] + [0.0])
+        lines.append(f"tap_error_{channel}_pct = {error:.6g}")
+        worst = max(worst, error)
+    lines.append(f"tap_error_pct = {worst:.6g}")
+    return lines
+
+
+NOISE_UNITS = {"gm": 26.0, "units": 32.5, "returns": 6.7, "reset": 1.6, "readout": 16.5}
+
+
+def noise_post_lines(skip=(), garble=(), nf_shift_db=0.0):
+    """What noise_weight.py prints for the contributors of NOISE_UNITS."""
+    nf_db = 10 * math.log10(1 + sum(NOISE_UNITS.values())) + nf_shift_db
+    lines = [f"nf_db = {nf_db:.6g}", "noise_source_v2 = 1.65725e-10"]
+    for name, value in NOISE_UNITS.items():
+        if name not in skip:
+            lines.append(f"noise_{name}_units = {'16.5.1' if name in garble else f'{value:.6g}'}")
+    return lines
+
+
 def main():
     write("image_ideal.log", tone_lines(1.0, 0.0))
     write("image_imbalanced.log", tone_lines(1.03, 1.5))
@@ -356,6 +413,21 @@ def main():
     flow_case("flow_no_activity", annotated=0)
     flow_case("flow_garbled_power", garble={"power"})
     flow_case("flow_missing_area", metrics_skip={"finish__design__instance__area__stdcell"})
+    worst = walk_post_lines({3: 1.5}, {5: -0.7})
+    milder = walk_post_lines({2: 0.4}, {6: -0.3})
+    sim_case("walk_plot_worst_first", "walk", {"tt_vdd_1.62_sample_1": worst, "tt_vdd_1.62_sample_2": milder})
+    sim_case("walk_plot_worst_last", "walk", {"tt_vdd_1.62_sample_1": milder, "tt_vdd_1.62_sample_2": worst})
+    sim_case("walk_plot_missing", "walk", {"tt_vdd_1.62_sample_1": walk_post_lines({2: 0.4}, {}, skip={"level_q_6"}),
+                                           "tt_vdd_1.62_sample_2": worst})
+    sim_case("walk_plot_garbled", "walk", {"tt_vdd_1.62_sample_1": walk_post_lines({}, {}, garble={"level_i_2"})})
+    sim_case("walk_plot_no_post", "walk", {"tt_vdd_1.62_sample_1": milder, "tt_vdd_1.62_sample_2": None})
+    sim_case("walk_plot_no_cells", "walk", {"tt": milder}, skip_cells={"tt"})
+    sim_case("walk_plot_schematic", "walk", {"tt": milder}, extracted=())
+    sim_case("noise_plot_known", "noise", {"tt": noise_post_lines()})
+    sim_case("noise_plot_missing", "noise", {"tt": noise_post_lines(skip={"reset"})})
+    sim_case("noise_plot_garbled", "noise", {"tt": noise_post_lines(garble={"readout"})})
+    sim_case("noise_plot_not_adding_up", "noise", {"tt": noise_post_lines(nf_shift_db=0.5)})
+    sim_case("noise_plot_two_runs", "noise", {"tt": noise_post_lines(), "ss_hot": noise_post_lines()})
 
 
 if __name__ == "__main__":

@@ -81,6 +81,7 @@ The project needs these tools, which the `chip` machines carry:
 | Icarus Verilog 13 (iverilog, vvp) | Simulates rtl/sequencer.sv in the sequencer's benches, in the circuit through ngspice's d_cosim (ivlng.so), and for the bench stimulus |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys, OpenROAD and OpenSTA | Routes the sequencer on sky130hd and times it (scripts/flow.sh) |
 | KLayout's Python module ($PYTHON_EXE) | The layout plot in doc/ (`make layout-png`), outside CI |
+| matplotlib | The datasheet plots in doc/ (`make plots`), outside CI |
 
 The Python packages are installed from requirements.txt, in a virtual environment as .ci/run does:
 
@@ -97,6 +98,8 @@ Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI ru
     make check
 
 `make check` runs the measurement scripts' tests, prints the open items of signoff/pending, builds the layout and then runs `signoff run` on both configurations: signoff/gemtap_core.toml, the drawn core alone (DRC, LVS and the core's tap error), and signoff/gemtap.toml, the whole circuit. `make split` runs the core's bench at one corner on the extracted core. `make logic` runs the sequencer's two Icarus benches, and `make rtl` compiles the sequencer for d_cosim.
+
+`make plots` runs the walk and noise benches at tt into build/sim/walk and build/sim/noise and draws doc/walk_levels.png and doc/noise_contributors.png from them (scripts/walk_plot.py and scripts/noise_plot.py). The walk plot shows the run with the largest tap error of the row's eight samples at 1.62 V. A line under each plot names the run, the commit and which blocks were extracted, and a commit "with uncommitted changes" means that files outside doc/ differed from it.
 
 ## Ports
 
