@@ -6,7 +6,7 @@ import math
 import sys
 
 from runlog import RunLogError, take
-from signoff_run import bench_runs, caption, run_folder
+from signoff_run import bench_runs, caption, run_folder, save_with_caption
 
 BENCH = "noise"
 SOURCE = "100 ohm source"
@@ -64,10 +64,7 @@ def draw(units, title, note, out):
     axes.grid(axis="x", linewidth=0.3)
 
     axes.set_title(title, fontsize=10)
-    figure.text(0.5, 0.01, "\n".join(note), ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    save_with_caption(figure, note, out)
 
 
 def main(argv=None):

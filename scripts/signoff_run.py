@@ -71,3 +71,13 @@ def commit_text(root=ROOT):
 def caption(bench, where, run):
     """Two lines that name the run under a plot."""
     return [f"signoff sim {bench} at {where}, {commit_text()}", netlist_text(run)]
+
+
+def save_with_caption(figure, note, out):
+    """Writes a plot with the lines that name its run under it."""
+    from matplotlib import pyplot
+
+    figure.text(0.5, 0.01, "\n".join(note), ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    figure.savefig(out, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)

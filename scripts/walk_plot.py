@@ -5,7 +5,7 @@ import argparse
 import sys
 
 from runlog import RunLogError, take
-from signoff_run import bench_runs, caption, run_folder
+from signoff_run import bench_runs, caption, run_folder, save_with_caption
 from walk_levels import CHANNELS, CODES, tap_errors_pct
 
 BENCH = "walk"
@@ -67,10 +67,7 @@ def draw(channels, title, note, out):
     right.legend(fontsize=8)
 
     figure.suptitle(title, fontsize=10)
-    figure.text(0.5, 0.01, "\n".join(note), ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    save_with_caption(figure, note, out)
 
 
 def main(argv=None):
