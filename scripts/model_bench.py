@@ -194,10 +194,10 @@ def integrator_block(path):
     return parameters, figures
 
 
-def write_response(path, rows):
+def write_table(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz", "gain_i", "gain_q", "irr_db"])
+        writer.writerow(header)
         for row in rows:
             writer.writerow([f"{value:.9g}" for value in row])
 
@@ -233,11 +233,12 @@ def main(argv=None):
 
         if args.records:
             rows = response_record(compiled)
-            write_response(os.path.join(folder, "model_response.csv"), rows)
+            write_table(os.path.join(folder, "model_response.csv"),
+                        ["frequency_hz", "gain_ia", "gain_ib", "gain_qa", "gain_qb", "irr_db"], rows)
             figures.update(alias_figures(rows))
             image, image_summary = image_figures(compiled)
-            write_response(os.path.join(folder, "model_image.csv"),
-                           [(TONE_HZ + offset, math.nan, math.nan, irr) for offset, irr in image])
+            write_table(os.path.join(folder, "model_image.csv"), ["frequency_hz", "irr_db"],
+                        [(TONE_HZ + offset, irr) for offset, irr in image])
             figures.update(image_summary)
         else:
             # TRANSISTORS

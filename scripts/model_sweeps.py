@@ -14,6 +14,7 @@ CENTRE_HZ = 50e6
 SAMPLE_RATE_HZ = 6.25e6
 Q_DELAY_S = 5e-9
 AMPLITUDE_V = 0.1
+WINDOW_S = 160e-9
 
 # Hann main lobe of the 160 ns window, 50 MHz +/- 2 / 160 ns. The stop band
 # of the alias record is what lies outside it.
@@ -84,38 +85,36 @@ def pair_gain_db(i, q, amplitude_v):
 
 
 # RESPONSE TO ONE TONE
-# A cosine of phase p gives I(p) = I(0) cos p + I(90) sin p, so two runs 90
-# degrees apart give each channel's complex response. The bench's source is a
-# sine, whose phase 90 is the cosine's 0. The first window's samples are
-# used, less those of a run with no input.
+# A cosine of phase p gives I(p) = Re(h exp(jp)), so two runs 90 degrees
+# apart give each channel's complex response h = I(0) - j I(90). The bench's
+# source is a sine, whose phase 90 is the cosine's 0. Windows 1 and 2 are
+# integrated on A and B, and window 2 sees the tone one window later, so its
+# response is turned back by 2 pi f 160 ns. Samples are taken less those of
+# a run with no input.
 
-def quadrature_response(compiled, frequency_hz, offsets):
-    """(I(0), I(90), Q(0), Q(90)) per volt, offsets removed."""
-    values = []
-    for phase in (90.0, 180.0):
-        i, q = run_model(compiled, frequency_hz, AMPLITUDE_V, phase)
-        values.append(((i[0] - offsets[0]) / AMPLITUDE_V, (q[0] - offsets[1]) / AMPLITUDE_V))
-    (i0, q0), (i90, q90) = values
-    return i0, i90, q0, q90
+def responses(compiled, frequency_hz, offsets):
+    """Complex responses per volt, ((I, Q) of integrator A, (I, Q) of integrator B)."""
+    cosine, sine = (run_model(compiled, frequency_hz, AMPLITUDE_V, phase, windows=2) for phase in (90.0, 180.0))
+    result = []
+    for window in (0, 1):
+        turn = cmath.exp(-2j * math.pi * frequency_hz * WINDOW_S * window)
+        result.append(tuple(
+            complex(cosine[channel][window] - offsets[channel][window],
+                    -(sine[channel][window] - offsets[channel][window])) / AMPLITUDE_V * turn
+            for channel in (0, 1)))
+    return tuple(result)
 
 
-def channel_gains(i0, i90, q0, q90):
-    """Each channel's gain, whatever the tone's phase."""
-    return math.hypot(i0, i90), math.hypot(q0, q90)
-
-
-def sidebands(i0, i90, q0, q90, frequency_hz, q_delay_s=Q_DELAY_S):
+def sidebands(h_i, h_q, frequency_hz, q_delay_s=Q_DELAY_S):
     """Wanted and image coefficients of z = I - jQ, with the fixed Q delay removed.
 
-    Q samples the tone q_delay_s after I, a quarter period at 50 MHz. The
-    rest, 2 pi (f - 50 MHz) q_delay_s, is the fixed offset that the baseband
-    removes, so Q is taken at the tone phase less that angle."""
-    excess = 2 * math.pi * (frequency_hz - CENTRE_HZ) * q_delay_s
-    q0, q90 = (q0 * math.cos(excess) - q90 * math.sin(excess),
-               q0 * math.sin(excess) + q90 * math.cos(excess))
-    z0 = complex(i0, -q0)
-    z90 = complex(i90, -q90)
-    return (z0 - 1j * z90) / 2, (z0 + 1j * z90) / 2
+    With I(p) = Re(h_i exp(jp)) and Q(p) = Re(h_q exp(jp)),
+    z(p) = wanted exp(jp) + image exp(-jp), wanted = (h_i - j h_q) / 2 and
+    image = conj(h_i + j h_q) / 2. Q samples the tone q_delay_s after I, a
+    quarter period at 50 MHz. The rest, 2 pi (f - 50 MHz) q_delay_s, is the
+    fixed offset that the baseband removes."""
+    h_q = h_q * cmath.exp(-2j * math.pi * (frequency_hz - CENTRE_HZ) * q_delay_s)
+    return (h_i - 1j * h_q) / 2, (h_i + 1j * h_q).conjugate() / 2
 
 
 def irr_db(wanted, image):
@@ -132,33 +131,39 @@ def frequencies(start_hz, stop_hz, step_hz):
 
 
 # RECORDS
+# As in the image bench, whose fit takes one amplitude a channel over samples
+# from both integrators, the image records average A and B. The alias record
+# takes the worst channel and integrator, as the alias bench does.
 
 def offsets_of(compiled):
-    i, q = run_model(compiled, CENTRE_HZ, 0.0, 0.0)
-    return i[0], q[0]
+    return run_model(compiled, CENTRE_HZ, 0.0, 0.0, windows=2)
+
+
+def image_of(pair, frequency_hz):
+    (ia, qa), (ib, qb) = pair
+    return irr_db(*sidebands((ia + ib) / 2, (qa + qb) / 2, frequency_hz))
 
 
 def response_record(compiled, start_hz=30e6, stop_hz=70e6, step_hz=312.5e3):
-    """Rows of frequency, I and Q gain (V/V) and image rejection (dB) over the sweep."""
+    """Rows of frequency, the gains (V/V) of I on A and B and of Q on A and B, and image rejection (dB)."""
     offsets = offsets_of(compiled)
     rows = []
     for frequency in frequencies(start_hz, stop_hz, step_hz):
-        i0, i90, q0, q90 = quadrature_response(compiled, frequency, offsets)
-        gain_i, gain_q = channel_gains(i0, i90, q0, q90)
-        wanted, image = sidebands(i0, i90, q0, q90, frequency)
-        rows.append((frequency, gain_i, gain_q, irr_db(wanted, image)))
+        pair = responses(compiled, frequency, offsets)
+        (ia, qa), (ib, qb) = pair
+        rows.append((frequency, abs(ia), abs(ib), abs(qa), abs(qb), image_of(pair, frequency)))
     return rows
 
 
 def alias_figures(rows):
-    """Worst-channel rejection at the alias tone and over the stop band, against 50 MHz."""
+    """Worst rejection of a channel and integrator at the alias tone and over the stop band, against 50 MHz."""
     by_frequency = {round(row[0]): row for row in rows}
     if round(CENTRE_HZ) not in by_frequency or round(ALIAS_TONE_HZ) not in by_frequency:
         raise ModelError("the response record misses 50 MHz or the alias tone")
     centre = by_frequency[round(CENTRE_HZ)]
 
     def rejection(row):
-        return min(20 * math.log10(centre[channel] / row[channel]) for channel in (1, 2))
+        return min(20 * math.log10(centre[column] / row[column]) for column in (1, 2, 3, 4))
 
     stop = [row for row in rows if abs(row[0] - CENTRE_HZ) >= MAIN_LOBE_HZ]
     if not stop:
@@ -176,7 +181,6 @@ def image_figures(compiled, step_hz=125e3):
     nyquist = SAMPLE_RATE_HZ / 2
     for offset_hz in frequencies(-nyquist, nyquist, step_hz):
         frequency = CENTRE_HZ + offset_hz
-        wanted, image = sidebands(*quadrature_response(compiled, frequency, offsets), frequency)
-        results.append((offset_hz, irr_db(wanted, image)))
+        results.append((offset_hz, image_of(responses(compiled, frequency, offsets), frequency)))
     edges = [irr for offset, irr in results if abs(offset) <= IMAGE_EDGE_HZ + 1]
     return results, {"irr_band_db": min(edges), "irr_baseband_db": min(irr for _, irr in results)}

@@ -16,17 +16,18 @@ class PlotError(Exception):
 
 
 def read_response(path):
-    """(MHz, I gain in dB) rows of a model_response.csv."""
+    """(MHz, I gain in dB) rows of a model_response.csv, the I gain the mean of its two integrators."""
     if not os.path.isfile(path):
         raise PlotError(f"no model response at {path}")
     rows = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"frequency_hz", "gain_i"} <= set(reader.fieldnames):
-            raise PlotError(f"{path} has no frequency_hz and gain_i columns")
+        if reader.fieldnames is None or not {"frequency_hz", "gain_ia", "gain_ib"} <= set(reader.fieldnames):
+            raise PlotError(f"{path} has no frequency_hz, gain_ia and gain_ib columns")
         for line in reader:
             try:
-                frequency, gain = float(line["frequency_hz"]), float(line["gain_i"])
+                frequency = float(line["frequency_hz"])
+                gain = (float(line["gain_ia"]) + float(line["gain_ib"])) / 2
             except (TypeError, ValueError):
                 raise PlotError(f"unreadable row in {path}: {line}") from None
             if gain <= 0:

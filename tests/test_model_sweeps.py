@@ -10,23 +10,18 @@ from conftest import CASES, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from model_sweeps import (ModelError, alias_figures, channel_gains, compile_model, irr_db,  # noqa: E402
-                          pair_gain_db, parameter_file, parse_samples, run_model, sidebands)
+from model_sweeps import (ModelError, alias_figures, compile_model, image_of, irr_db,  # noqa: E402
+                          pair_gain_db, parameter_file, parse_samples, responses, run_model, sidebands)
 
 # The plan's gain: (2 T / pi) sum|h| Gm A / Cs, with sum|h| = 60/7 of the Gm
 # current for the Hann taps, T = 10 ns, Gm = 1.6 mS, Cs = 27.5 pF.
 IDEAL_PAIR_V = 2 * 10e-9 / math.pi * 60 / 7 * 1.6e-3 * 0.1 / 27.5e-12
 
 
-def quadrature(h_i, h_q):
-    """(I(0), I(90), Q(0), Q(90)) of channels with complex responses h_i and h_q to a cosine."""
-    return h_i.real, -h_i.imag, h_q.real, -h_q.imag
-
-
 # SIDEBANDS
 
 def test_ideal_quadrature_has_no_image():
-    wanted, image = sidebands(*quadrature(1.0 + 0j, 1j), 50e6)
+    wanted, image = sidebands(1.0 + 0j, 1j, 50e6)
     assert abs(wanted) == pytest.approx(1.0)
     assert abs(image) < 1e-12
     assert math.isinf(irr_db(wanted, image))
@@ -34,7 +29,7 @@ def test_ideal_quadrature_has_no_image():
 
 def test_imbalance_matches_the_closed_form():
     gain, phase = 1.03, math.radians(1.5)
-    wanted, image = sidebands(*quadrature(1.0 + 0j, gain * cmath.exp(1j * (math.pi / 2 + phase))), 50e6)
+    wanted, image = sidebands(1.0 + 0j, gain * cmath.exp(1j * (math.pi / 2 + phase)), 50e6)
     closed = 10 * math.log10((1 + 2 * gain * math.cos(phase) + gain ** 2) / (1 - 2 * gain * math.cos(phase) + gain ** 2))
     assert irr_db(wanted, image) == pytest.approx(closed, rel=1e-9)
 
@@ -42,32 +37,37 @@ def test_imbalance_matches_the_closed_form():
 def test_fixed_delay_is_removed_off_centre():
     frequency = 50.78125e6
     h_q = cmath.exp(1j * 2 * math.pi * frequency * 5e-9)
-    wanted, image = sidebands(*quadrature(1.0 + 0j, h_q), frequency)
+    wanted, image = sidebands(1.0 + 0j, h_q, frequency)
     assert abs(image) < 1e-12
-    kept, leaked = sidebands(*quadrature(1.0 + 0j, h_q), frequency, q_delay_s=0.0)
+    kept, leaked = sidebands(1.0 + 0j, h_q, frequency, q_delay_s=0.0)
     assert irr_db(kept, leaked) < 40
 
 
 def test_q_ahead_of_i_is_the_image():
-    wanted, image = sidebands(*quadrature(1.0 + 0j, -1j), 50e6)
+    wanted, image = sidebands(1.0 + 0j, -1j, 50e6)
     assert abs(wanted) < 1e-12
     with pytest.raises(ModelError):
         irr_db(wanted, image)
 
 
-def test_channel_gains_order():
-    assert channel_gains(0.3, 0.4, 0.6, 0.8) == pytest.approx((0.5, 1.0))
-    assert channel_gains(0.6, 0.8, 0.3, 0.4) == pytest.approx((1.0, 0.5))
+def test_image_averages_the_two_integrators():
+    # Q's gain is 2 % high on A and 2 % low on B, which cancel in the average.
+    pair = ((1.0 + 0j, 1.02j), (1.0 + 0j, 0.98j))
+    assert image_of(pair, 50e6) > 80
+    assert image_of(((1.0 + 0j, 1.02j), (1.0 + 0j, 1.02j)), 50e6) < 41
 
 
 # ALIAS RECORD
 
 def rows(alias_gain, low_gain, high_gain):
-    return [(30e6, low_gain, low_gain, 60.0), (50e6, 3.0, 3.1, 60.0), (60e6, 1.0, 1.0, 60.0),
-            (65.625e6, alias_gain, alias_gain * 1.1, 60.0), (69e6, high_gain, high_gain, 60.0)]
+    """Frequency, gains of I on A and B and of Q on A and B, image rejection."""
+    return [(30e6, low_gain, low_gain, low_gain, low_gain, 60.0), (50e6, 3.0, 3.0, 3.1, 3.0, 60.0),
+            (60e6, 1.0, 1.0, 1.0, 1.0, 60.0),
+            (65.625e6, alias_gain, alias_gain, alias_gain * 1.1, alias_gain, 60.0),
+            (69e6, high_gain, high_gain, high_gain, high_gain, 60.0)]
 
 
-def test_alias_worst_channel_and_stop_band():
+def test_alias_worst_channel_and_integrator_and_stop_band():
     figures = alias_figures(rows(0.03, 0.02, 0.06))
     assert figures["alias_db"] == pytest.approx(20 * math.log10(3.1 / 0.033))
     assert figures["alias_stop_worst_mhz"] == pytest.approx(69.0)
@@ -119,10 +119,14 @@ def test_ideal_model_gives_the_plan_gain(ideal_model):
 
 
 def test_ideal_model_q_lags_i(ideal_model):
-    i, q = run_model(ideal_model, 50e6, 0.1, 90.0)
-    j, r = run_model(ideal_model, 50e6, 0.1, 180.0)
-    wanted, image = sidebands(i[0], j[0], q[0], r[0], 50e6)
-    assert irr_db(wanted, image) > 60
+    offsets = run_model(ideal_model, 50e6, 0.0, 0.0, windows=2)
+    pair = responses(ideal_model, 50e6, offsets)
+    (ia, qa), (ib, qb) = pair
+    assert abs(ia) == pytest.approx(IDEAL_PAIR_V / 0.1, rel=1e-3)
+    assert ib == pytest.approx(ia, rel=1e-6)
+    assert image_of(pair, 50e6) > 60
+    wanted, image = sidebands(ia, qa, 50e6)
+    assert abs(wanted) > 100 * abs(image)
 
 
 def test_model_holds_its_samples_window_by_window(ideal_model):

@@ -17,8 +17,8 @@ def case(name):
 
 def test_response_in_db():
     rows = read_response(case("fir_response_known.csv"))
-    assert rows[0] == pytest.approx((50.0, 20 * math.log10(3.0)))
-    assert rows[1] == pytest.approx((65.625, 20 * math.log10(0.03)))
+    assert rows[0] == pytest.approx((50.0, 20 * math.log10(3.1)))
+    assert rows[1] == pytest.approx((65.625, 20 * math.log10(0.04)))
 
 
 @pytest.mark.parametrize("name", ["fir_response_garbled.csv", "fir_response_zero.csv", "fir_response_absent.csv"])

@@ -398,10 +398,11 @@ def write_csv(name, rows):
 
 
 def fir_cases():
-    header = ["frequency_hz", "gain_i", "gain_q", "irr_db"]
-    write_csv("fir_response_known.csv", [header, [50e6, 3.0, 3.01, 70.0], [65.625e6, 0.03, 0.031, 60.0]])
-    write_csv("fir_response_garbled.csv", [header, [50e6, "x", 3.01, 70.0]])
-    write_csv("fir_response_zero.csv", [header, [50e6, 0.0, 3.01, 70.0]])
+    header = ["frequency_hz", "gain_ia", "gain_ib", "gain_qa", "gain_qb", "irr_db"]
+    write_csv("fir_response_known.csv", [header, [50e6, 3.0, 3.2, 3.01, 3.02, 70.0],
+                                         [65.625e6, 0.03, 0.05, 0.031, 0.032, 60.0]])
+    write_csv("fir_response_garbled.csv", [header, [50e6, "x", 3.2, 3.01, 3.02, 70.0]])
+    write_csv("fir_response_zero.csv", [header, [50e6, 0.0, 0.0, 3.01, 3.02, 70.0]])
     values = [["row", "where", "value", "unit", "netlist"],
               ["conversion_gain", "tt", 9.8, "dB", "schematic"],
               ["conversion_gain", "ss_cold", 8.2, "dB", "schematic"],
