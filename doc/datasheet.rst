@@ -430,6 +430,257 @@ current there. Its power comes from the flow.
      - about 8.69 mW
      - The sum, against the specification's 9 mW
 
+Results
+-------
+
+The table gives the worst figure of each locked corner for every row of the
+specification and the model's two rows. The whole-circuit benches simulate
+the Gm/splitter core as extracted from its layout and every other block as
+its schematic, with the sequencer in Icarus where the bench runs it. A row
+is run only at the corners that its locked row names, and "not run" marks
+the others.
+
+.. results-table:begin
+
+Worst figure of each corner, from the CI run of 4e00e17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Conversion gain
+     - 7 to 13 dB
+     - 9.838
+     - 8.187
+     - 7.557
+     - 12.2
+     - transistors, core extracted
+   * - Spread of four I/Q pairs
+     - at most 1 %
+     - 0.05364
+     - 0.1205
+     - 0.1435
+     - 0.06465
+     - transistors, core extracted
+   * - Image rejection, worst of 8 seeds at 1.62 V, -40 and 85 C
+     - at least 30 dB
+     - 40.88
+     - not run
+     - not run
+     - not run
+     - transistors, core extracted
+   * - Rejection of 65.625 MHz
+     - at least 25 dB
+     - not run
+     - 36.45
+     - 36.56
+     - 36.89
+     - transistors, core extracted
+   * - Tap error, walk, worst of 8 seeds at 1.62 V
+     - at most 2 %
+     - 0.602
+     - not run
+     - not run
+     - not run
+     - transistors, core extracted
+   * - Tap error, core alone, worst of 8 seeds at 1.62 V
+     - at most 2 %
+     - 0.6027
+     - 0.7604
+     - 0.5113
+     - 0.76
+     - extracted core
+   * - Readout settling error at 40 ns
+     - at most 0.1 %
+     - 0.02977
+     - 0.01745
+     - 0.01509
+     - 0.01684
+     - transistors, core extracted
+   * - Noise figure
+     - at most 20 dB
+     - 19.27
+     - not run
+     - not run
+     - not run
+     - estimate from .noise, core extracted
+   * - Power of the analog blocks
+     - at most 9 mW
+     - 8.422
+     - not run
+     - not run
+     - not run
+     - transistors, core extracted
+   * - Regulated loop phase margin
+     - at least 45 deg
+     - 79.24
+     - 77.94
+     - 81.26
+     - 77.27
+     - transistors, core extracted
+   * - OTA phase margin
+     - at least 60 deg
+     - 69.08
+     - 74.1
+     - 71.65
+     - 67.08
+     - transistors, schematic
+   * - CMFB phase margin
+     - at least 45 deg
+     - 85.9
+     - 84.29
+     - 85.49
+     - 86.26
+     - transistors, schematic
+   * - Start-up from discharged CMFB
+     - at most 2000 ns
+     - 370.5
+     - 320.5
+     - 400.4
+     - 380.4
+     - transistors, schematic
+   * - Model gain against transistors
+     - at most 0.5 dB
+     - 0.1183
+     - 0.002022
+     - 0.1837
+     - 0.1517
+     - model and transistors, core extracted
+   * - Model conversion gain
+     - 7 to 13 dB
+     - 9.712
+     - not run
+     - not run
+     - not run
+     - model
+
+.. results-table:end
+
+The stretch rows are met: the worst image rejection is 40.88 dB
+against 40, and the worst alias rejection 36.45 dB against 35. The
+sequencer's bench reports 0 failures and its reset test 0 unknown outputs,
+and the routed sequencer has 1.541 ns of setup and 0.179 ns of
+hold slack at the slow and fast corners with no routing violation (flow
+bench, same run).
+
+.. figure:: walk_levels.png
+   :width: 600
+
+   The eight tap levels of both channels in walk mode under +30 mV and
+   -30 mV, at the seed with the largest tap error of the eight at 1.62 V and
+   tt, and each level's error against the line through codes 0 and 7
+   (``make plots``, the run named on the plot).
+
+.. figure:: noise_contributors.png
+   :width: 600
+
+   The noise contributors at tt in units of the 100 ohm source's own output
+   noise, from .noise weighted by each source's steering. The noise figure
+   is an estimate (``make plots``, the run named on the plot).
+
+Real-number model
+-----------------
+
+model/gemtap_model.sv models both channels behind retime in SystemVerilog
+real numbers, and runs in Icarus with the sequencer's RTL on a 10 ps step.
+For each channel:
+
+- The Gm current follows the source EMF through one pole,
+  d(i)/dt = 2 pi f_p (G_m v - i).
+- The tap level of code c is the sum of the three part shares s_4, s_2 and
+  s_1, each with the sign of its bit.
+- The integrating side adds its charge, dv/dt = K level i, where K is the
+  integrator's charge gain.
+- The idle side leaks towards its reset level, dv/dt = -L (v - v_0), and is
+  set to v_0 by its reset.
+- The hold node follows the side being read with the readout's gain g and
+  time constant t_r.
+
+Each parameter comes from a block simulation that the model bench runs at
+the corner being judged, through the same netlists as the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Block simulation
+     - I channel, integrator A, tt
+   * - G_m, f_p
+     - .ac of both channels on the 100 ohm source, so each pin is loaded by
+       both cores, every part steered straight into integrator A. The pole
+       matches the Gm at 50 MHz in magnitude and phase
+     - 1.606 mS and -14.2 degrees at 50 MHz, pole 197 MHz, within
+       0.13 dB of the .ac from 30 to 70 MHz
+   * - s_4, s_2, s_1
+     - The part currents of the same .ac at 50 MHz
+     - 0.5719, 0.2856 and 0.1425 (4/7, 2/7 and 1/7 are 0.5714, 0.2857 and 0.1429)
+   * - K, v_0, L
+     - A transient of both channels at zero EMF with a 50 uA differential
+       test current into each integrator for 156 ns of two windows, positive
+       and then negative. K is taken from the difference at the sampling
+       instant, v_0 from the mean, and L from 40 ns into the readout to the
+       sampling instant
+     - 1/K = 28.69 pF, v_0 = 0.037 mV, L = -0.0076 per us
+   * - g, t_r
+     - The pin against the integrator at the sampling instant, and the
+       pin's step to 63 % at the start of the readout
+     - g = 0.99994, t_r = 4.1 ns (at the run's 1 ns output step)
+
+The model bench then runs the model on the tone bench's 50 MHz tone and a
+short whole-circuit tone at the same corner (the reset window, one window
+and its readout, with retime driven from sources written from the RTL). At
+the four locked corners the model's gain is 0.118, 0.002, 0.184 and 0.152 dB from the
+transistors (tt, ss_cold, ss_hot, ff_cold, model bench in the CI run of
+4e00e17), lower than the transistors at every corner. The model leaves out
+make-before-break, the drivers' delays and the charge that the switches
+inject, and which of them makes the difference was not separated. With the input resistors drawn twice too long (the planted
+fault) the model's own gain at tt falls to 5.16 dB, below the
+specification's conversion gain, because its Gm comes from the block
+simulation (fault rerun of the same CI run).
+
+The model's records are too long for CI and come from make targets that run
+the block simulations and then sweep the model.
+
+.. figure:: fir_response.png
+   :width: 600
+
+   The I channel's response from 30 to 70 MHz at the four locked corners
+   (``make model-records``), with the tone bench's gain at 50 MHz and the
+   alias bench's level at 65.625 MHz from the CI run of 4e00e17.
+
+- Alias rejection (``make model-records``): 38.32, 38.23, 38.41 and 38.22 dB at
+  65.625 MHz at tt, ss_cold, ss_hot and ff_cold, against 36.45, 36.56 and 36.89 dB
+  from the alias bench at ss_cold, ss_hot and ff_cold. The model's taps
+  switch at the clock edges, and it reads 1.3 to 1.9 dB more rejection than
+  the transistors. Over the stop band outside the 50 +/- 12.5 MHz main lobe
+  the worst rejection is 25.04 to 25.20 dB, at 30.94 MHz.
+- Image rejection (``make model-image``): at the image row's 8 seeds, 1.62 V
+  and both temperature ends, with each seed's I/Q imbalance from its own
+  block simulations, the worst rejection within 50 MHz +/- 781 kHz is
+  36.52 dB and over the whole baseband (50 +/- 3.125 MHz) 36.21 dB, both at
+  85 C and seed 8, where the image bench reads 45.32 dB. Seed by seed the
+  model and the bench differ by up to 16.6 dB in both directions, so the
+  image figures of this datasheet are the image bench's. The model takes
+  each core's Gm phase from its own .ac, and it leaves out retime's and the
+  drivers' I/Q timing (recorded runs, Model records).
+
+Layout
+------
+
+The Gm/splitter core of each channel is drawn common-centroid by a Magic
+script, passes DRC and LVS, and is simulated as extracted in every
+whole-circuit bench. The other blocks are schematics.
+
+.. image:: layout.png
+   :width: 240
+
 Test procedure
 --------------
 
@@ -688,8 +939,9 @@ Model agreement
 
 The real-number model's conversion gain must agree with the transistors
 within 0.5 dB at every corner (model_agreement). The row compares two
-simulations and has no bench test. The model is not built yet and stands as
-an open item.
+simulations and has no bench test. A measured part can be held to the model
+the same way: run the function test at each corner and compare its gain with
+the model's at that corner (Real-number model).
 
 Sequencer
 ~~~~~~~~~

@@ -808,3 +808,49 @@ Falling-edge registers that reset to 1
    a clock inverter of its own (0.1 ns at the slow corner). Three I controls
    therefore launch later than the other three. retime passes every control
    on its own clock edge, so this skew does not reach the I/Q timing.
+
+Real-number model
+-----------------
+
+The model bench simulates two blocks at the corner being judged, writes the
+model's parameters, runs the model with the sequencer in Icarus and compares
+its gain with a short whole-circuit tone (model bench, scripts/model_bench.py).
+
+Gm block in the wrong state at -40 C
+   The Gm block is an .ac of both channels on the 100 ohm source. At 1.62 V
+   and -40 C four of eight seeds failed gmin and source stepping, and
+   ngspice's transient fallback, which starts from the last failed iterate,
+   settled with the regulated loop off: 0.83 to 0.97 mS with 23 to 28
+   degrees of lead, against 1.64 mS and -13 degrees at the other seeds
+   (the first model image record, on commit f6de1a1). The
+   operating point is now a transient of 3 us in 1 ns steps from the start,
+   with no stepping first. On the failing seed it gave 1.643 mS at -12.6
+   degrees, as the good seeds do, and at tt the Gm moved by 0.03 % and 0.1
+   degree against the Newton operating point.
+
+Mismatch drift read as charge gain
+   The first integrator block gave each integrator one test charge and took
+   the charge gain from the rise of its output. At a seed, the Gm's and the
+   returns' mismatch integrates a few millivolts at zero EMF as well, so two
+   integrators of one seed read 28.8 and 30.0 pF, and the model's image
+   rejection fell to 33.9 dB where the image bench reads 47.2 dB (the same
+   record, 85 C, seed 4, against the CI run of 87846e9). Each
+   integrator now takes a positive and then a negative charge in its first
+   two windows, and the difference cancels the drift, which lands in the
+   offset.
+
+OTA lag read as a leak
+   At the end of a window the OTA still lags its charge by about 1 %, and
+   the output then rises to its settled value before the sampling instant.
+   Taken at the window's end, the charge gain read 1 % low and the held
+   value seemed to grow (a leak of -1.2e5 per second), which the first
+   model also applied while integrating. The charge gain is now taken at
+   the sampling instant, and the leak from 40 ns into the readout to the
+   sampling instant reads under 1e4 per second at tt.
+
+Seeds at every corner
+   A bench that shares a configuration with a sampled row runs that row's
+   seeds and conditions at every corner that signoff sim is given. The
+   first model records ran 32 block simulations at once, which filled the
+   memory and stopped other runs. The image record is a bench of its own in
+   recorded/cases.toml, and each corner's record runs one job.

@@ -7,8 +7,8 @@ landed circuit, its benches and its documents were read. Each finding below is
 a case that failed, with its severity, the fix as built and the bench or run
 that covers it. Unless another run is named, figures come from the CI run of
 commit 2b23770, which the CI run of 065d21d repeated exactly. The README's
-table now holds the CI run of f1bb0fc, with retime and the sequencer in the
-circuit. Rows 21 to 23 and 33 name the CI run of 6133868, before them.
+table now holds the CI run of 4e00e17, with retime, the sequencer and the
+model. Rows 21 to 23 and 33 name the CI run of 6133868, before them.
 Every whole-circuit run there
 simulates the Gm/splitter core as extracted from its layout and the other
 blocks as schematics.
@@ -37,7 +37,9 @@ Review of the plan
        resistors of the noise revision, Cs is 27.5 pF a side, which centres
        the gain between ss_hot and ff_cold. Reset gate 265 ohm at ss_cold.
      - tone at every corner (conversion_gain): 9.85 dB at tt, 7.55 dB at ss_hot and 12.23 dB at ff_cold. settle (settling):
-       0.030 % at worst. The model row is not built yet.
+       0.030 % at worst. model_agreement: 0.118, 0.002, 0.184 and 0.152 dB at tt,
+       ss_cold, ss_hot and ff_cold (model bench, CI run of 4e00e17), the
+       model's taps from the same table of sevenths.
    * - 2
      - In walk mode the quiescent currents are not chopped, so the P and N
        splitters' share mismatch puts several percent on a level.
@@ -313,7 +315,9 @@ signoff/pending that holds it.
        A 6-sample image fit was tried and not used (row 33). retime and
        d_cosim cost more than planned (+47 to +62 % and about +130 % a run,
        design notes), so the sequencer runs in the tone and modes benches
-       only. The model is not built yet (model in signoff/pending).
+       only. The model bench compares with a short tone (reset window, one
+       window and its readout) and costs 13.7 CPU-minutes with its
+       fault rerun (CI run of 4e00e17).
      - CI runs of 6133868 and 9091817: 74.1 and 88.6 CPU-minutes, 10 and 13
        minutes on 8 cores, with the same circuit and figures (README run
        times, and the run-time notes). The benches that did not change ran 1.9 to 2.6 times
@@ -341,9 +345,12 @@ signoff/pending that holds it.
      - A Gm block simulation with one core on the source reads 0.72 dB high,
        and model_agreement cannot see the input-resistor fault.
      - medium
-     - Not built yet. The model bench is to load the source with both cores
-       and print its own gain (model, model_agreement in signoff/pending).
-     - model bench, when built.
+     - The model bench's Gm block is an .ac of both channels on the 100 ohm
+       source, and the bench prints the model's own gain_db and gm_ms. A row
+       of the project's own (model_gain_typical, 7 to 13 dB at tt) holds the
+       model's gain, and the input-resistor fault reruns it.
+     - model bench: 1.606 mS at 50 MHz and a model gain of 9.71 dB at
+       tt; under the fault 5.16 dB, caught (CI run of 4e00e17).
    * - 25
      - In d_cosim the sequencer draws no supply current, so the power row
        cannot see it.
@@ -366,9 +373,10 @@ signoff/pending that holds it.
        between documents.
      - medium
      - The README gives the control sequence, the tap table, the sampling
-       instant and the power-up wait, each figure once with its run. The
-       datasheet is not written yet (model in signoff/pending).
-     - README, Control sequence.
+       instant and the power-up wait, each figure once with its run, and the
+       datasheet (doc/datasheet.rst) adds the pins, operating conditions,
+       timing diagram, results per corner and the test procedure.
+     - README, Control sequence; the datasheet.
    * - 28
      - The I and Q cores are one cell placed twice, so a gradient would set
        their gain ratio.
@@ -418,7 +426,9 @@ signoff/pending that holds it.
        RTL. The sequencer itself runs only in the tone and modes benches,
        because d_cosim adds about half to a run.
      - README run times from the CI run of f1bb0fc: 91.6 CPU-minutes, 14
-       minutes on 8 cores.
+       minutes on 8 cores. With the model, the CI run of 4e00e17 summed to
+       175.3 minutes in 25 minutes on a host about twice as slow, of which
+       the model bench and its fault took 13.7 (run times, Model).
    * - 33
      - With fewer than 8 samples the A/B offset and gain differences leak
        into the fitted imbalance, and one seed bounds nothing.

@@ -2,9 +2,11 @@ Recorded runs
 =============
 
 These runs are too long or too special for CI. Each has a make target, was
-run once, and is recorded here with its figures, failures too. Every figure
-comes from the schematic. Runs marked with a commit were made on that commit;
-the others name the circuit they ran on.
+run once, and is recorded here with its figures, failures too. Runs made
+before the Gm/splitter core was drawn simulate its schematic, and later ones
+simulate it as extracted from its layout, as signoff sim does, with every
+other block as its schematic. Runs marked with a commit were made on that
+commit; the others name the circuit they ran on.
 
 Power-up
 --------
@@ -277,15 +279,15 @@ ff_cold  1.2      122.9   102.8  0.48 / 0.48  269 / 269  1.91 / 0.66  0.12 / 0.1
 
 The Q gates' skew, in ps:
 
-=======  ====================  ====================  ===============  ===========
-Corner   Rising                Falling               SEL alone        iq_skew_ps
+=======  ====================  ====================  ================  ===========
+Corner   Rising                Falling               SEL alone         iq_skew_ps
          (iq_skew_rise_ps)     (iq_skew_fall_ps)     (iq_skew_sel_ps)
-=======  ====================  ====================  ===============  ===========
-tt       -3.3                  -3.9                  1.0              -3.9
-ss_cold  5.3                   5.6                   4.8              5.6
-ss_hot   -7.4                  -8.5                  -5.1             -8.5
-ff_cold  5.4                   6.3                   5.1              6.3
-=======  ====================  ====================  ===============  ===========
+=======  ====================  ====================  ================  ===========
+tt       -3.3                  -3.9                  1.0               -3.9
+ss_cold  5.3                   5.6                   4.8               5.6
+ss_hot   -7.4                  -8.5                  -5.1              -8.5
+ff_cold  5.4                   6.3                   5.1               6.3
+=======  ====================  ====================  ================  ===========
 
 Make-before-break holds on both sides at the four corners. The I part gates
 lose 0.6 to 1.7 ps and keep 1.2 ps at ff_cold, at the window edge that set
@@ -382,3 +384,65 @@ Crossed corners
 
 The crossings of process, supply, temperature and passives are recorded in
 doc/crossed_corners.rst, made by `make crossed`.
+
+Model records
+-------------
+
+`make model-records` runs the model bench's block simulations at the four
+locked corners and sweeps the model from 30 to 70 MHz in 312.5 kHz steps,
+and `make model-image` does the same at the image row's 8 seeds, 1.62 V and
+both temperature ends. Each tone is run at two phases 90 degrees apart, on
+windows 1 and 2 (integrators A and B), less a run with no input. Both were
+run on commit 8fbeb5a, with the core extracted. The datasheet's response
+plot (doc/fir_response.png, `make fir-plot`) draws the first, with the
+transistor points of the CI run of 4e00e17.
+
+========  ===========  ==================  =====================
+Corner    Gain (dB)    Alias at 65.625     Worst in stop band
+========  ===========  ==================  =====================
+tt        9.712        38.32 dB            25.13 dB at 30.94 MHz
+ss_cold   8.116        38.23 dB            25.17 dB at 30.94 MHz
+ss_hot    7.362        38.41 dB            25.04 dB at 30.94 MHz
+ff_cold   12.061       38.22 dB            25.20 dB at 30.94 MHz
+========  ===========  ==================  =====================
+
+The alias bench of the CI run of 4e00e17 reads 36.45, 36.56 and 36.89 dB at
+ss_cold, ss_hot and ff_cold, so the model reads 1.3 to 1.9 dB more
+rejection. Its taps switch exactly at the clock edges. The stop band is
+taken outside the Hann window's main lobe (50 +/- 12.5 MHz), and its worst
+point, the sidelobe near 31 MHz, is not a row of the specification.
+
+Image rejection of the model at each seed, worst within 50 MHz +/- 781 kHz
+and over the whole baseband (50 +/- 3.125 MHz), against the image bench at
+the same seed (CI run of 4e00e17):
+
+=====  ====  ============  ============  ===========
+Temp   Seed  Model, band   Model, base   Image bench
+=====  ====  ============  ============  ===========
+-40 C  1     57.95         57.95         41.31
+-40 C  2     50.71         50.71         44.25
+-40 C  3     61.61         61.61         53.31
+-40 C  4     42.40         42.40         45.00
+-40 C  5     45.60         45.60         45.02
+-40 C  6     53.59         53.12         48.16
+-40 C  7     47.54         47.33         49.39
+-40 C  8     39.42         39.10         40.88
+85 C   1     57.54         55.67         42.61
+85 C   2     49.43         47.39         46.40
+85 C   3     62.33         58.05         55.16
+85 C   4     43.53         43.53         47.20
+85 C   5     45.04         45.04         49.85
+85 C   6     50.76         50.46         46.95
+85 C   7     44.50         44.33         49.74
+85 C   8     36.52         36.21         45.32
+=====  ====  ============  ============  ===========
+
+The model's worst is 36.52 dB at 85 C, seed 8, where the image bench reads
+45.32 dB, and the two disagree by up to 16.6 dB at other seeds in both
+directions. The model takes each core's Gm from its own .ac, and at that
+seed the I and Q cores are 1.44 degrees apart at 50 MHz (-18.06 and -16.62
+degrees), the same with a 10 us operating-point transient. The model also
+leaves out retime's and the drivers' I/Q timing. Why the transistors'
+transient does not show the .ac's phase difference was not investigated
+(signoff/pending), so the image row stays with the image bench, and these
+figures are the model's only.

@@ -132,3 +132,25 @@ minutes) for retime, the sequencer, the modes bench and the flow, but the
 two runs were on hosts about 40 minutes and several changes apart, and the
 side-by-side figures above put retime and d_cosim at +47 % on each run
 that carries them.
+
+Model
+-----
+
+The model bench runs at the four locked corners and once more under the
+input-resistor fault. Each run is an .ac of both channels from a 3 us
+pseudo-transient operating point, an 881 ns transient of both channels
+with the test charges, the model in Icarus (under two seconds), and a 405
+ns whole-circuit tone with retime. In the CI run of 4e00e17 the four runs
+took 11.2 minutes and the fault's 2.5, and the tt run split into 26 s, 88 s
+and 91 s for the three decks in a run of signoff sim beside three others.
+
+That CI run summed to 175.3 minutes over 98 runs and took 25 minutes on 8
+cores, against 85.4 minutes over 93 runs for the CI run of 87846e9. The
+benches that did not change took 1.3 to 2.2 times as long (image 78.0
+against 36.6 minutes, walk 35.9 against 20.8, tone 18.2 against 9.1), so
+most of the rise is the host. Side by side on an idle machine after that CI
+run, the tone at tt took 227 s on 87846e9 and 218 s on 4e00e17 (the figures
+agree to every printed digit), where the CI run of 87846e9 had taken 110 s
+for it with every core busy. The noise bench changed only by the wire
+loads of the shared held channel (19.2656 against 19.2626 dB). A CI run on
+two cores was not made.
