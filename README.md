@@ -94,7 +94,7 @@ The main job builds the layout and runs the tone bench at the typical corner:
 
     make tone
 
-On a fresh clone it took 98 s of wall time, the layout and the sequencer's compilation included, on an otherwise idle 8-core machine, and it runs on one core. Among the samples it prints `i_mean=0.27434` and `q_mean=-0.14515` (volts, differential), `gain_db=9.8376`, `power_mw=8.4225` and `pair_angle_deg=-27.883`, the figures of the CI run of f1bb0fc. The pair's magnitude, 0.309 V for the 100 mV tone, is the conversion gain. Its angle is set by the tone's phase at the window start (30 degrees in the bench), which puts the pair near -30 degrees when Q lags I by 90 degrees at the carrier. The circuit's own delay, retime's included, turns it by a few degrees (-36.8 to -26.7 over the locked corners). scripts/tone_sideband.py fails the run when the pair sits nearer the image sideband's +30 degrees.
+On a fresh clone of 93676d6 it took 200 s of wall time, the layout and the sequencer's compilation included, on an otherwise idle 8-core machine (98 s on f1bb0fc, on the faster host of that CI run), and it runs on one core. Among the samples it prints `i_mean=0.27434` and `q_mean=-0.14515` (volts, differential), `gain_db=9.8376`, `power_mw=8.4225` and `pair_angle_deg=-27.883`, the figures of the CI run of f1bb0fc. The pair's magnitude, 0.309 V for the 100 mV tone, is the conversion gain. Its angle is set by the tone's phase at the window start (30 degrees in the bench), which puts the pair near -30 degrees when Q lags I by 90 degrees at the carrier. The circuit's own delay, retime's included, turns it by a few degrees (-36.8 to -26.7 over the locked corners). scripts/tone_sideband.py fails the run when the pair sits nearer the image sideband's +30 degrees.
 
 Other corners are chosen with `CORNER=ss_cold` and so on. The tests, which CI runs:
 
