@@ -40,8 +40,7 @@ SECOND_CHARGE_S = 320e-9
 # Integrator windows of the block deck: start of the first window each one
 # integrates, and the pin it is read onto.
 WINDOWS = {"ia": (160e-9, "out_i"), "ib": (320e-9, "out_i"), "qa": (165e-9, "out_q"), "qb": (325e-9, "out_q")}
-END_S = 160e-9
-READ_S = 160e-9
+READ_S = 160e-9  # the window ends and its readout starts
 SETTLED_S = 200e-9
 SAMPLE_S = 235e-9
 
@@ -72,15 +71,20 @@ def column(table, name, path):
 
 # GM BLOCK
 
+def point_at(frequency, at_hz):
+    """Index of the table's point at at_hz."""
+    index = int(numpy.argmin(numpy.abs(frequency - at_hz)))
+    if abs(frequency[index] - at_hz) > 1e-6 * at_hz:
+        raise ModelError(f"the Gm table has no point at {at_hz:g} Hz")
+    return index
+
+
 def gm_fit(frequency, gm, at_hz=TONE_HZ):
     """Low-frequency Gm and single pole that match the complex Gm at at_hz.
 
     Gm(f) = gm0 / (1 + j f / pole). A Gm that leads at at_hz has no pole
     (pole = inf)."""
-    index = int(numpy.argmin(numpy.abs(frequency - at_hz)))
-    if abs(frequency[index] - at_hz) > 1e-6 * at_hz:
-        raise ModelError(f"the Gm table has no point at {at_hz:g} Hz")
-    value = gm[index]
+    value = gm[point_at(frequency, at_hz)]
     if value == 0:
         raise ModelError("the Gm is zero")
     sign = 1.0 if value.real >= 0 else -1.0
@@ -98,12 +102,12 @@ def gm_model(gm0, pole, frequency):
 def gm_block(path):
     table = read_table(path)
     frequency = column(table, "frequency", path)
+    index = point_at(frequency, TONE_HZ)
     parameters = {}
     figures = {}
     for channel in "iq":
         gm = column(table, f"gm_{channel}_re", path) + 1j * column(table, f"gm_{channel}_im", path)
         gm0, pole = gm_fit(frequency, gm)
-        index = int(numpy.argmin(numpy.abs(frequency - TONE_HZ)))
         shares = [float(column(table, f"w{part}_{channel}", path)[index]) for part in (4, 2, 1)]
         if any(share <= 0 for share in shares):
             raise ModelError(f"a part share of channel {channel} is not positive: {shares}")
@@ -151,7 +155,7 @@ def integrator_block(path):
     the leak is that of the held value from 40 ns into the readout to the
     sampling instant:
     leak        = -ln((v(sample) - w(sample)) / (v(settled) - w(settled))) / (sample - settled)
-    charge gain = (v(sample) - w(sample)) exp(leak (sample - end)) / 2 Q
+    charge gain = (v(sample) - w(sample)) exp(leak (sample - read)) / 2 Q
     offset      = (v(sample) + w(sample)) / 2
     read gain   = (pin(sample) difference) / (v(sample) - w(sample))
     What the mismatch integrates at zero EMF is common to both windows, so it
@@ -176,7 +180,7 @@ def integrator_block(path):
         if ratio <= 0:
             raise ModelError(f"integrator {side} lost its sample during the readout")
         leak = -math.log(ratio) / (SAMPLE_S - SETTLED_S)
-        gain = swing * math.exp(leak * (SAMPLE_S - END_S)) / (2 * TEST_CHARGE_C)
+        gain = swing * math.exp(leak * (SAMPLE_S - READ_S)) / (2 * TEST_CHARGE_C)
         read_gain = (positive["pin"] - negative["pin"]) / swing
         offset = (positive["sample"] + negative["sample"]) / 2
         read_tau = settle_time(time, pin, begin + READ_S, positive["pin"])
