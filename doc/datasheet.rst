@@ -231,17 +231,21 @@ above Vs, 32.5 uA flowed from the centre, about 8 uA a side, and the gain read
 core). So 5 mV of common-mode drive already uses more than the budget. That
 record was not repeated with retime and the sequencer.
 
-The power-up wait covers the CMFB, which starts from discharged capacitors.
-The startup bench settles in at most 400.36 ns at the locked corners (ss_hot,
-CI run of f1bb0fc, schematic) and in 500.5 ns at the worst crossing of
-process, supply and temperature (ss_cold_highvdd, crossed corners, commit
-ce12a60, schematic, before the switches were split one per unit). The tone
-from a supply ramp with the wait read 9.8616 dB against 9.8623 dB from the
-tone of the CI run of f13c143, which started from an operating point (recorded
-runs, Power-up, commit e3e23aa, schematic). That run drove tap_driver without
-retime and was not repeated with retime and the sequencer. The tone bench
-itself starts every locked corner from discharged capacitors and holds RST_N
-low for the wait.
+The power-up wait covers the CMFB after a 1 us supply ramp in the startup
+bench, which holds one integrator with its bias and driver and starts from
+discharged capacitors. That bench settles in at most 400.36 ns at the locked
+corners (ss_hot, CI run of f1bb0fc, schematic) and in 500.5 ns at the worst
+crossing of process, supply and temperature (ss_cold_highvdd, crossed corners,
+commit ce12a60, schematic, before the switches were split one per unit). The
+whole IP is slower, because its four integrators load the Vcm divider, and
+after a 20 ns supply ramp at ss, 1.98 V, -40 C its output common mode is still
+settling when the wait ends, although the samples that follow keep their gain.
+The tone from a supply ramp with the wait read 9.8616 dB against 9.8623 dB
+from the tone of the CI run of f13c143, which started from an operating point
+(recorded runs, Power-up, commit e3e23aa, schematic). That run drove
+tap_driver without retime and was not repeated with retime and the sequencer.
+The tone bench itself starts every locked corner from discharged capacitors
+and holds RST_N low for the wait.
 
 Control sequence
 ----------------
@@ -300,8 +304,10 @@ sample integrated in that window is the first one counted.
 
 After power-up, RST_N is held low for the power-up wait (Operating
 conditions) with the clock running. retime's flip-flops start in an unknown
-state and take the sequencer's reset values at the first clock edges, and the
-wait lets the CMFB settle before the reset window follows the release.
+state and take the sequencer's reset values at the first clock edges. The
+wait lets the CMFB settle after a 1 us supply ramp in the startup bench; after
+a 20 ns ramp at ss, 1.98 V, -40 C it is still settling when the wait ends.
+The reset window follows the release.
 
 Test modes
 ~~~~~~~~~~
@@ -538,7 +544,7 @@ Worst figure of each corner, from the CI run of 4e00e17.
      - 85.49
      - 86.26
      - transistors, schematic
-   * - Start-up from discharged CMFB
+   * - Start-up from discharged CMFB, one integrator with its bias and driver
      - at most 2000 ns
      - 370.5
      - 320.5
@@ -931,8 +937,10 @@ ramp (startup).
    the common mode is more than 10 mV from its final value.
 #. Repeat at each corner.
 
-In simulation the startup bench ramps the supply of an integrator with its
-bias and driver. The tone bench also starts from discharged capacitors.
+In simulation the startup bench ramps the supply of one integrator with its
+bias and driver, and its figure (startup, Results) is of that integrator, not
+of the whole IP, whose four integrators load the Vcm divider and settle later.
+The tone bench also starts from discharged capacitors.
 
 Model agreement
 ~~~~~~~~~~~~~~~

@@ -238,7 +238,9 @@ Review of the first circuit
        needed up to 457 ns.
      - low
      - The README states the power-up wait (RD and RST held 600 ns after the
-       supply is up).
+       supply is up). It covers the CMFB after a 1 us ramp in the
+       one-integrator startup bench, not after a 20 ns ramp at ss, 1.98 V,
+       -40 C.
      - `make tone-powerup` (recorded runs): 9.862 dB, 0.028 % and 8.35 mW at tt, equal to the plain tone within 0.001 dB.
    * - 18
      - The kit's standard-cell netlists carry no junction areas.

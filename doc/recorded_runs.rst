@@ -26,10 +26,11 @@ tone_powerup     0.28434    -0.12654    9.8616   0.02775          8.3473
 ===============  =========  ==========  =======  ===============  ========
 
 The samples after a supply ramp and 600 ns of reset agree with the helper's
-operating point to 0.001 dB, so the stated power-up wait is enough at tt. The
-startup bench's 410 ns at ss_hot (CI run of f13c143; 400 ns with the 1 ns
-step of the CI run of 6fc781b) is the longest settling of the locked corners,
-within the 600 ns.
+operating point to 0.001 dB, so the stated power-up wait is enough for the
+gain at tt. The startup bench, one integrator with its bias and driver after
+a 1 us ramp, settles in 410 ns at ss_hot (CI run of f13c143; 400 ns with the
+1 ns step of the CI run of 6fc781b), the longest of the locked corners. That
+figure is not the whole IP's, whose four integrators load the Vcm divider.
 
 Source common mode
 ------------------

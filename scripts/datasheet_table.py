@@ -23,7 +23,7 @@ ROWS = [
     ("gm_loop_stability", "gemtap", "Regulated loop phase margin", "transistors, core extracted"),
     ("integrator_stability", "gemtap", "OTA phase margin", "transistors, schematic"),
     ("cmfb_stability", "gemtap", "CMFB phase margin", "transistors, schematic"),
-    ("startup", "gemtap", "Start-up from discharged CMFB", "transistors, schematic"),
+    ("startup", "gemtap", "Start-up from discharged CMFB, one integrator with its bias and driver", "transistors, schematic"),
     ("model_agreement", "gemtap", "Model gain against transistors", "model and transistors, core extracted"),
     ("model_gain_typical", "gemtap", "Model conversion gain", "model"),
 ]

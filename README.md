@@ -154,7 +154,7 @@ The sample integrated in window W is held on the pins during the readout of wind
 
 RD and RST asserted together for more than about 3 ns reset both integrators. Every run starts with such a window (RD = RST = 1, SEL = 0), and the first sample counted is the one integrated in the window after it. The sequencer holds the reset window while RST_N is low and for 16 clocks after it: the first counted window starts at the 16th rising edge after the first falling edge that sees RST_N high (160 ns in the benches, where RST_N rises 1 ns after the start). TM is read 5 ns before each window boundary, and in walk mode window n (from 0, the first counted window) holds code n mod 8 on every tap. Shorter overlaps, such as the skew between RD falling and RST rising at clock 8, are filtered out, so the order of those two edges does not matter.
 
-After power-up, keep RD and RST asserted for at least 600 ns after the supply has reached its final value, then run the reset window before the first sample is counted. From discharged capacitors the switched-capacitor CMFB brings the output common mode to Vcm in at most 400.4 ns at the locked corners (startup row of the results table) and in 500.5 ns at the worst crossed corner (doc/crossed_corners.rst, commit ce12a60, before the switches were split one per unit).
+After power-up, keep RD and RST asserted for at least 600 ns after the supply has reached its final value, then run the reset window before the first sample is counted. The startup bench, one integrator with its bias and driver after a 1 us ramp, settles in at most 400.4 ns at the locked corners (startup row of the results table). The whole IP is slower, because its four integrators load the Vcm divider, and the wait does not cover the CMFB after a fast supply ramp: with a 20 ns ramp at ss, 1.98 V, -40 C the output common mode is still settling when the wait ends, although the samples that follow keep their gain.
 
 ## Blocks
 
