@@ -939,8 +939,8 @@ ramp (startup).
 
 In simulation the startup bench ramps the supply of one integrator with its
 bias and driver, and its figure (startup, Results) is of that integrator, not
-of the whole IP, whose four integrators load the Vcm divider and settle later.
-The tone bench also starts from discharged capacitors.
+of the whole IP (Operating conditions). The tone bench also starts from
+discharged capacitors.
 
 Model agreement
 ~~~~~~~~~~~~~~~

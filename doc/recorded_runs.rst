@@ -30,7 +30,7 @@ operating point to 0.001 dB, so the stated power-up wait is enough for the
 gain at tt. The startup bench, one integrator with its bias and driver after
 a 1 us ramp, settles in 410 ns at ss_hot (CI run of f13c143; 400 ns with the
 1 ns step of the CI run of 6fc781b), the longest of the locked corners. That
-figure is not the whole IP's, whose four integrators load the Vcm divider.
+figure is not the whole IP's (datasheet, Operating conditions).
 
 Source common mode
 ------------------
